@@ -1,0 +1,22 @@
+* halsh gain bench: held outputs for +-0.5 V DC inputs
+.include benches/include/options.spice
+.include spice/halsh_core.spice
+.include spice/halsh_top.spice
+.include benches/include/harness.spice
+.include benches/include/supply.spice
+.include benches/include/clock.spice
+.include benches/include/normal_mode.spice
+
+* +0.5 V until the track of the fourth period, then -0.5 V
+vinp inp_source 0 pwl(0 {vdd/2 + 0.25} 3.1u {vdd/2 + 0.25} 3.101u {vdd/2 - 0.25})
+vinn inn_source 0 pwl(0 {vdd/2 - 0.25} 3.1u {vdd/2 - 0.25} 3.101u {vdd/2 + 0.25})
+rinp inp_source inp 2k
+rinn inn_source inn 2k
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
+tran 1n 5.0u
+write gain.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
+.endc
+.end

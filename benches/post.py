@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""halsh bench figures from the raw files the decks write"""
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
+
+import numpy as np  # noqa: E402
+
+from halsh import held, spectrum, trim, worst  # noqa: E402
+from halsh.rawfile import read_single  # noqa: E402
+
+PERIOD = 1e-6
+
+
+def load(name):
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / f"{name}.raw"
+    print(f"reading {path}", file=sys.stderr)
+    return read_single(path)
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def differential(plot, plus, minus):
+    return plot[plus] - plot[minus]
+
+
+def samples(plot, lead_in, count, read_delay=450e-9):
+    return held.hold_samples(
+        plot["time"], plot["v(clk)"], plot["v(xdut.ph1a)"],
+        differential(plot, "v(inp)", "v(inn)"), differential(plot, "v(outp)", "v(outn)"),
+        supply(), lead_in, count, read_delay)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def hold():
+    plot = load("hold")
+    _, inputs, outputs, falls = samples(plot, lead_in=2, count=8)
+    figure("error_mv", 1e3 * worst.largest_magnitude(outputs - inputs))
+
+    # supply current: vsupply's branch current flows into its plus node
+    start = falls[-1] - 4 * PERIOD
+    figure("idd_ua", -1e6 * held.mean_over(plot["time"], plot["i(vsupply)"], start, falls[-1]))
+
+
+def settle():
+    plot = load("settle")
+    output = differential(plot, "v(outp)", "v(outn)")
+    rises = held.crossings(plot["time"], plot["v(clk)"], supply() / 2, falling=False)
+    falls = held.crossings(plot["time"], plot["v(clk)"], supply() / 2, falling=True)
+    times = []
+    for fall in falls[2:]:
+        end = rises[rises > fall]
+        if end.size == 0:
+            break
+        times.append(held.settling_time(plot["time"], output, fall, end[0], 0.5e-3))
+    if len(times) < 2:
+        raise held.WaveformError(f"only {len(times)} complete holds in the settle run")
+    figure("time_ns", 1e9 * worst.largest(times))
+
+
+def sfdr():
+    plot = load("sfdr")
+    _, _, outputs, _ = samples(plot, lead_in=2, count=32)
+    figure("sfdr_db", spectrum.sfdr_db(outputs, 15))
+    figure("spur_bin", spectrum.largest_spur_bin(outputs, 15))
+
+
+def gain():
+    plot = load("gain")
+    _, inputs, outputs, _ = samples(plot, lead_in=1, count=4)
+    positive, negative = (1, 3)
+    measured = (outputs[positive] - outputs[negative]) / (inputs[positive] - inputs[negative])
+    figure("error_pct", 100 * abs(measured - 1.0))
+
+
+def trim_step():
+    plot = load("trim")
+    codes = (0, 1, 2, 4, 8, 16, 31)
+    _, _, outputs, _ = samples(plot, lead_in=2, count=len(codes))
+    readings = dict(zip(codes, outputs))
+    steps = trim.binary_steps(readings)
+    figure("step_mv", 1e3 * worst.largest_magnitude(steps))
+    figure("mean_step_mv", 1e3 * (readings[31] - readings[0]) / 31)
+
+
+def droop():
+    plot = load("droop")
+    output = differential(plot, "v(outp)", "v(outn)")
+    falls = held.crossings(plot["time"], plot["v(clk)"], supply() / 2, falling=True)
+    long_hold = falls[-1]
+    start, stop = held.at(plot["time"], output, [long_hold + 450e-9, long_hold + 950e-9])
+    figure("droop_uv", 1e6 * abs(stop - start))
+
+
+def startup():
+    plot = load("startup")
+    time = plot["time"]
+    ramp_end = 10e-6
+
+    # bias current through the core resistor, against its final value
+    bias = plot["v(vdd)"] - plot["v(xdut.xbias.rs)"]
+    bias_time = held.settling_time(time, bias, ramp_end, time[-1], 0.02 * abs(bias[-1]))
+
+    # output common mode against VCM, final 4 us
+    common = (plot["v(outp)"] + plot["v(outn)"]) / 2 - plot["v(vcm)"]
+    outside = np.nonzero((time >= ramp_end) & (np.abs(common) > 10e-3))[0]
+    if outside.size and time[outside[-1]] > time[-1] - 4e-6:
+        raise held.WaveformError("output common mode still off VCM in the last 4 us of the run")
+    common_time = time[outside[-1]] - ramp_end if outside.size else 0.0
+    figure("time_us", 1e6 * max(bias_time, common_time, 0.0))
+    figure("bias_us", 1e6 * bias_time)
+    figure("common_mode_us", 1e6 * common_time)
+
+
+BENCHES = {"startup": startup, "hold": hold, "settle": settle, "sfdr": sfdr, "gain": gain, "trim": trim_step, "droop": droop}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{','.join(BENCHES)}}}")
+    BENCHES[sys.argv[1]]()

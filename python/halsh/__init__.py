@@ -1,0 +1,1 @@
+"""halsh measurement code: spectra, worst-case picks, trim, kT/C and ngspice raw files."""
