@@ -12,6 +12,8 @@ import numpy as np  # noqa: E402
 from halsh import holdpoint, ngspice, noise  # noqa: E402
 from halsh.rawfile import read_raw  # noqa: E402
 
+CORNER_FREQUENCY = 1e3
+
 NOISE_DECK = """* halsh hold-phase noise
 {common}
 {ties}
@@ -19,8 +21,8 @@ NOISE_DECK = """* halsh hold-phase noise
 .control
 set num_threads=1
 noise v(outp,outn) vinp dec 20 1 100meg
-setplot noise2
-write noise.raw onoise_total inoise_total
+setplot noise1
+write noise.raw onoise_spectrum
 .endc
 .end
 """
@@ -43,16 +45,17 @@ def main():
                                       ties=holdpoint.ties(voltages, holdpoint.cells()),
                                       levels=holdpoint.hold_levels()))
     ngspice.run(deck, folder)
-    totals = [plot for plot in read_raw(folder / "noise.raw") if "onoise_total" in plot.names]
-    if len(totals) != 1:
-        raise ngspice.SimulationError("noise.raw has no single plot with onoise_total")
-    hold = float(np.real(totals[0]["onoise_total"][0]))
-    if not math.isfinite(hold) or hold <= 0.0:
-        raise ngspice.SimulationError(f"integrated hold noise {hold} is not a positive number")
+    spectra = [plot for plot in read_raw(folder / "noise.raw") if "onoise_spectrum" in plot.names]
+    if len(spectra) != 1:
+        raise ngspice.SimulationError("noise.raw has no single plot with onoise_spectrum")
+    frequency = np.real(spectra[0]["frequency"])
+    density = np.real(spectra[0]["onoise_spectrum"])
+    hold, below = noise.hold_noise(frequency, density, CORNER_FREQUENCY)
 
     sampled = noise.ktc_rms(sampling, beta, temp)
     print(f"beta {beta:.4f}, Cs {sampling * 1e12:.4f} pF at {temp} C", file=sys.stderr)
     print(f"hold_uv = {hold * 1e6:.6g}")
+    print(f"below_corner_uv = {below * 1e6:.6g}")
     print(f"ktc_uv = {sampled * 1e6:.6g}")
     print(f"total_uv = {noise.root_sum_square(hold, sampled) * 1e6:.6g}")
     print(f"beta = {beta:.6g}")

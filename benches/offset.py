@@ -23,7 +23,8 @@ DECK = """* halsh offset run {name}
 .include {root}/spice/halsh_core.spice
 .include {root}/spice/halsh_top.spice
 .include {root}/benches/include/harness.spice
-.include {root}/benches/include/supply.spice
+.include {root}/benches/include/power_up.spice
+.include {root}/benches/include/reference.spice
 .include {root}/benches/include/clock.spice
 
 * shorted input (SEL = 01), input pins at mid-supply
@@ -42,7 +43,7 @@ rinn inn_source inn 2k
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
-tran 1n {stop}u
+tran 1n {stop}u uic
 write {name}.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 .endc
 .end

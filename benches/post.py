@@ -105,16 +105,24 @@ def startup():
     time = plot["time"]
     ramp_end = 10e-6
 
-    # bias current through the core resistor, against its final value
+    # bias current through the core resistor, averaged over each clock period to drop the edge kicks
     bias = plot["v(vdd)"] - plot["v(xdut.xbias.rs)"]
-    bias_time = held.settling_time(time, bias, ramp_end, time[-1], 0.02 * abs(bias[-1]))
+    starts = np.arange(ramp_end, time[-1] - PERIOD, PERIOD)
+    means = np.array([held.mean_over(time, bias, start, start + PERIOD) for start in starts])
+    off = np.nonzero(np.abs(means - means[-1]) > 0.02 * abs(means[-1]))[0]
+    if starts.size < 4 or (off.size and off[-1] >= starts.size - 3):
+        raise held.WaveformError("bias current still moving in the last three periods of the run")
+    bias_time = starts[off[-1] + 1] - ramp_end if off.size else 0.0
 
-    # output common mode against VCM, final 4 us
-    common = (plot["v(outp)"] + plot["v(outn)"]) / 2 - plot["v(vcm)"]
-    outside = np.nonzero((time >= ramp_end) & (np.abs(common) > 10e-3))[0]
-    if outside.size and time[outside[-1]] > time[-1] - 4e-6:
-        raise held.WaveformError("output common mode still off VCM in the last 4 us of the run")
-    common_time = time[outside[-1]] - ramp_end if outside.size else 0.0
+    # output common mode against VCM where the ADC reads it, 450 ns into each hold
+    falls = held.crossings(time, plot["v(clk)"], supply() / 2, falling=True)
+    reads = falls[falls > ramp_end] + 450e-9
+    reads = reads[reads < time[-1]]
+    common = held.at(time, (plot["v(outp)"] + plot["v(outn)"]) / 2 - plot["v(vcm)"], reads)
+    off = np.nonzero(np.abs(common) > 10e-3)[0]
+    if reads.size < 4 or (off.size and off[-1] >= reads.size - 3):
+        raise held.WaveformError("output common mode still off VCM in the last three holds of the run")
+    common_time = reads[off[-1] + 1] - ramp_end if off.size else reads[0] - ramp_end
     figure("time_us", 1e6 * max(bias_time, common_time, 0.0))
     figure("bias_us", 1e6 * bias_time)
     figure("common_mode_us", 1e6 * common_time)

@@ -3,7 +3,8 @@
 .include spice/halsh_core.spice
 .include spice/halsh_top.spice
 .include benches/include/harness.spice
-.include benches/include/supply.spice
+.include benches/include/power_up.spice
+.include benches/include/reference.spice
 .include benches/include/clock.spice
 .include benches/include/normal_mode.spice
 
@@ -16,7 +17,7 @@ rinn inn_source inn 2k
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
-tran 1n 34.6u
+tran 1n 34.6u uic
 write sfdr.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 .endc
 .end

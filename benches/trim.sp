@@ -3,7 +3,8 @@
 .include spice/halsh_core.spice
 .include spice/halsh_top.spice
 .include benches/include/harness.spice
-.include benches/include/supply.spice
+.include benches/include/power_up.spice
+.include benches/include/reference.spice
 .include benches/include/clock.spice
 
 * shorted input (SEL = 01), input pins at mid-supply
@@ -32,7 +33,7 @@ rtrim0 trim0_source trim0 1k
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
-tran 1n 9.0u
+tran 1n 9.0u uic
 write trim.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 .endc
 .end

@@ -19,7 +19,7 @@ COMMON = """.include {header}
 {core}
 .include {root}/spice/halsh_top.spice
 .include {root}/benches/include/harness.spice
-.include {root}/benches/include/supply.spice
+.include {root}/benches/include/reference.spice
 .include {root}/benches/include/normal_mode.spice
 
 * input held at mid-supply through 2 kohm a side
@@ -31,13 +31,15 @@ rinn inn_source inn 2k
 
 TRANSIENT = """* halsh hold operating point
 {common}
+.include {root}/benches/include/power_up.spice
+
 * master clock, stopped in the middle of the third hold
 vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n 499n 1u)
 rclk clk_source clk 50
 
 .control
 set num_threads=1
-tran 1n {stop} {start}
+tran 1n {stop} {start} uic
 write holdpoint.raw
 .endc
 .end
@@ -63,7 +65,8 @@ def common_text(folder, core_include=None, input_ac=0):
 def snapshot(folder):
     """Node voltages of the whole circuit in the middle of a hold, by a short transient."""
     deck = folder / "holdpoint.sp"
-    deck.write_text(TRANSIENT.format(common=common_text(folder), stop=SNAPSHOT_TIME, start=SNAPSHOT_TIME - 5e-9))
+    deck.write_text(TRANSIENT.format(common=common_text(folder), root=ROOT, stop=SNAPSHOT_TIME,
+                                     start=SNAPSHOT_TIME - 5e-9))
     ngspice.run(deck, folder)
     plot = read_single(folder / "holdpoint.raw")
     voltages = {}
@@ -75,26 +78,30 @@ def snapshot(folder):
     return voltages
 
 
-def ties(voltages, subcircuits, extra=()):
-    """Inductor ties holding every own net at its hold-phase voltage at DC, open at AC."""
-    nets = netlist.internal_nets(subcircuits, "halsh_top", "xdut") + ["outp", "outn", "vcm"] + list(extra)
+def ties(voltages, subcircuits, skip=()):
+    """Inductor ties holding every own net at its hold-phase voltage at DC, open at AC.
+
+    Nets in skip are left free, where a probe's DC path already fixes them.
+    """
+    nets = netlist.internal_nets(subcircuits, "halsh_top", "xdut") + ["outp", "outn", "vcm"]
     lines = ["* hold-phase ties, open at every analysis frequency"]
     missing = []
     for index, net in enumerate(nets):
-        source = net if net in voltages else net.rsplit("_break", 1)[0]
-        if source not in voltages:
+        if net in skip:
+            continue
+        if net not in voltages:
             missing.append(net)
             continue
         lines.append(f"ltie{index} {net} tie{index} {TIE_INDUCTANCE}")
-        lines.append(f"vtie{index} tie{index} 0 {voltages[source]:.9g}")
+        lines.append(f"vtie{index} tie{index} 0 {voltages[net]:.9g}")
     if missing:
         raise ngspice.SimulationError(f"no transient voltage for nets {', '.join(missing[:5])}")
     return "\n".join(lines)
 
 
 def hold_levels():
-    """CLK held low, so the clock generator holds PH2 high and PH1, PH1A low."""
-    return "vclk clk_source 0 0\nrclk clk_source clk 50"
+    """Steady supply, and CLK held low so that the clock generator holds PH2 high and PH1, PH1A low."""
+    return "vsupply vdd 0 {vdd}\nvclk clk_source 0 0\nrclk clk_source clk 50"
 
 
 def sampling_capacitance(subcircuits, corner_cap):
@@ -178,15 +185,12 @@ write {name}.raw v(xdut.xcore.outp_drive) v(xdut.xcore.outn_drive) v(outp) v(out
 def loop_runs(folder, voltages, points=20, start=10, stop=1e9):
     """Differential and common-mode loop gains at the hold operating point, by double injection."""
     subcircuits = cells()
-    voltages = dict(voltages)
-    for side in ("p", "n"):
-        voltages[f"xdut.xcore.out{side}_drive"] = voltages[f"out{side}"]
     break_file = folder / "core_break.spice"
     break_file.write_text(broken_ota(subcircuits) + "\n" + broken_core(subcircuits) + "\n")
     broken = netlist.parse(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), break_file.read_text(),
                            (ROOT / "spice" / "halsh_top.spice").read_text())
     common = common_text(folder, core_include=f".include {break_file}")
-    tie_text = ties(voltages, broken)
+    tie_text = ties(voltages, broken, skip=("xdut.xcore.outp_drive", "xdut.xcore.outn_drive"))
 
     results = {}
     for mode, sign in (("differential", 180), ("common", 0)):

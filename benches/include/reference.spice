@@ -1,7 +1,4 @@
-* halsh bench supply and reference
-
-* supply
-vsupply vdd 0 {vdd}
+* halsh bench reference
 
 * bench reference, 0.4 V about mid-supply
 vrefp refp_source 0 {vdd/2 + 0.2}

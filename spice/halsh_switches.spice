@@ -1,0 +1,108 @@
+* halsh switches
+.subckt halsh_switches VDD VSS INP INN REFP REFN VCM VCMI SEL1 SEL0 PH1 PH1B PH1A PH1AB PH2 PH2B
++ SIGP SIGN SUMP SUMN OUTP OUTN
+
+* select inverters
+XMSN1 S1B SEL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMSP1 S1B SEL1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMSN0 S0B SEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMSP0 S0B SEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* decode 00, input
+XDIN PH1 S1B S0B ENINB ENIN VDD VSS halsh_switches_gate
+* decode 01, common mode
+XDCM PH1 S1B SEL0 ENCMB ENCM VDD VSS halsh_switches_gate
+* decode 10, plus reference
+XDRP PH1 SEL1 S0B ENRPB ENRP VDD VSS halsh_switches_gate
+* decode 11, minus reference
+XDRN PH1 SEL1 SEL0 ENRNB ENRN VDD VSS halsh_switches_gate
+
+* boost plate release
+* ENINX falls 0.3 to 0.4 ns after ENIN rises and rises with ENIN falling. The boost capacitor bottom plates stay
+* grounded until the switch gates are up, otherwise charging the gates pulls them below VSS.
+XMEN1 END1 ENIN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+XMEP1 END1 ENIN VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMEN2 END2 END1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+XMEP2 END2 END1 VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMEN3 ENINX ENIN N3 VSS sg13_lv_nmos w=2u l=0.13u
+XMEN4 N3 END2 VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMEP3 ENINX ENIN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMEP4 ENINX END2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* bootstrapped input switches
+XBSP INP SIGP ENIN ENINB ENINX VDD VSS halsh_switches_boot
+XBSN INN SIGN ENIN ENINB ENINX VDD VSS halsh_switches_boot
+
+* test mux
+XTCP SIGP VCM ENCM ENCMB VDD VSS halsh_switches_mux
+XTCN SIGN VCM ENCM ENCMB VDD VSS halsh_switches_mux
+XTPP SIGP REFP ENRP ENRPB VDD VSS halsh_switches_mux
+XTPN SIGN REFN ENRP ENRPB VDD VSS halsh_switches_mux
+XTNP SIGP REFN ENRN ENRNB VDD VSS halsh_switches_mux
+XTNN SIGN REFP ENRN ENRNB VDD VSS halsh_switches_mux
+
+* bottom-plate switches
+* 4/0.15 gives 0.47 kohm at VCMI, slow_cold, with a small channel charge
+XMBP SUMP PH1A VCMI VSS sg13_lv_nmos w=4u l=0.15u
+XMBN SUMN PH1A VCMI VSS sg13_lv_nmos w=4u l=0.15u
+* half-size dummies, take back part of the channel charge
+XMDP SUMP PH1AB SUMP VSS sg13_lv_nmos w=2u l=0.15u
+XMDN SUMN PH1AB SUMN VSS sg13_lv_nmos w=2u l=0.15u
+
+* hold switches
+* NMOS 10/0.5 with PMOS 20/0.3, at most 0.7 kohm from VCM - 0.25 V to VCM + 0.25 V
+XMHNP SIGP PH2 OUTP VSS sg13_lv_nmos w=10u l=0.5u
+XMHPP SIGP PH2B OUTP VDD sg13_lv_pmos w=20u l=0.3u
+XMHNN SIGN PH2 OUTN VSS sg13_lv_nmos w=10u l=0.5u
+XMHPN SIGN PH2B OUTN VDD sg13_lv_pmos w=20u l=0.3u
+
+* output short
+* 4/0.5 with 8/0.3, 2.4 kohm at VCM
+XMONS OUTP PH1 OUTN VSS sg13_lv_nmos w=4u l=0.5u
+XMOPS OUTP PH1B OUTN VDD sg13_lv_pmos w=8u l=0.3u
+.ends halsh_switches
+
+* phase gate, NAND3 and inverter
+.subckt halsh_switches_gate A B C YB Y VDD VSS
+XMN1 YB A N1 VSS sg13_lv_nmos w=1.5u l=0.13u
+XMN2 N1 B N2 VSS sg13_lv_nmos w=1.5u l=0.13u
+XMN3 N2 C VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XMP1 YB A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMP2 YB B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMP3 YB C VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMN4 Y YB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMP4 Y YB VDD VDD sg13_lv_pmos w=2u l=0.13u
+.ends halsh_switches_gate
+
+* test-mux transmission gate
+* 3/0.5 with 6/0.3, at most 4 kohm over VCM +- 0.2 V
+.subckt halsh_switches_mux A B EN ENB VDD VSS
+XMN A EN B VSS sg13_lv_nmos w=3u l=0.5u
+XMP A ENB B VDD sg13_lv_pmos w=6u l=0.3u
+.ends halsh_switches_mux
+
+* bootstrapped switch
+.subckt halsh_switches_boot IN OUT EN ENB ENX VDD VSS
+* 8/0.13 at Vgs 1.0 V, 0.14 kohm worst at slow_cold
+XMS OUT G IN VSS sg13_lv_nmos w=8u l=0.13u
+* 0.43 pF, ten times the gate load, keeps Vgs at 90 to 93 % of VDD
+XCB Y X cap_cmim w=17u l=17u
+
+* boost capacitor charge
+XMN1 X ENX VSS VSS sg13_lv_nmos w=2u l=0.13u
+* wells on Y, which rises above VDD while on
+XMP2 Y G VDD Y sg13_lv_pmos w=1u l=0.13u
+
+* gate drive
+XMN3 X G IN VSS sg13_lv_nmos w=2u l=0.13u
+XMP4 G P Y Y sg13_lv_pmos w=2u l=0.13u
+XMP5 P EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMN8 P G X VSS sg13_lv_nmos w=0.5u l=0.13u
+XMN9 P EN X VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* gate discharge
+* MN7 keeps the drain of MN10 within VDD while G is boosted. A wide MN7 over a narrow MN10 lets G fall before
+* N1 does, which limits the drain-source step on MN7 at turn-off.
+XMN7 G VDD N1 VSS sg13_lv_nmos w=4u l=0.13u
+XMN10 N1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends halsh_switches_boot

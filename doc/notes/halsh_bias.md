@@ -1,0 +1,61 @@
+# halsh_bias
+
+## Design
+
+The bias is a PMOS constant-gm core. A 10/1 PMOS diode (XMP1) and four copies of it with a 22 kohm rppd resistor in their source (XMP2A to XMP2D, XRC) share one gate, and a long NMOS mirror (20/8, four fingers) closes the loop. The diode XMP1 is the VBP reference itself, so the OTA tail and loads copy the device whose gm the resistor fixes, and gm1·R of the OTA input pair stays within 2 % over process, temperature and supply. XMN1 is cascoded by XMN1C, whose gate comes from a replica stack (XMQP, XMQ2, XMQ1), so both core NMOS devices see the same drain voltage.
+
+VBN, VBNC and VBPC are mirrored from VBP. The cascode gates come from narrow diodes sized so that the sink or source under a contract-size cascode sits above its saturation voltage by the margins in the table below.
+
+VBT carries the trim DAC unit current. The sum of a copy of the core current (rising with temperature) and a gate-source voltage over a second rppd resistor (XMVA, XMVB, XRV, falling with temperature) is mirrored 5:1 by a cascoded NMOS mirror into 13 copies of the DAC unit (1/10 PMOS). With both terms referred to rppd, the unit current follows 1/R as gm1 does, and the weight of XRV sets the balance between the two terms.
+
+VCM and VCMI come from four equal rhigh segments (44 kohm each, 7 uA at 1.2 V). VCM is decoupled by NMOS gates to VSS and VCMI by PMOS gates to VDD, about 5 pF each.
+
+The start-up detector XMS1 pulls node ST low once the core runs. Until then a weak PMOS (0.3 uA) holds ST high and XMS3 pulls VBP down. At the end of the start-up bench ST sits at 24 to 32 mV, and XMS3 leaks under 10 nA.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VBP | out | gate and drain of the 10/1 PMOS reference at 2.4 uA (typ) |
+| VBPC | out | PMOS cascode gate for 10/0.5 units over 10/1 sources |
+| VBNC | out | NMOS cascode gate for 5/0.5 units over 5/2 sinks |
+| VBN | out | gate and drain of two 5/2 NMOS fingers at 2.5 uA each |
+| VBT | out | gate and drain of 13 trim DAC units (PMOS 1/10, source at VDD) |
+| VCM | out | VDD/2 |
+| VCMI | out | VDD/4 |
+
+Build every mirror device from 10 um PMOS or 5 um NMOS fingers (ng = w/10u or w/5u). A single 20 um PMOS finger carries 30 % less current per micron than a 10 um one in these models.
+
+## Results
+
+Testbenches bias_op, bias_startup and trimdac_dc in benches/blocks. Currents are those of one contract unit (NMOS 5/2, PMOS 10/1) at VDD/2 on its drain, with and without a contract cascode. The margins are Vds minus the PSP saturation voltage of the unit under its cascode, read with `--schematic`.
+
+| Quantity | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Block supply current (uA) | 37.8 | 29.5 | 50.6 |
+| Sink unit, plain / cascoded (uA) | 2.95 / 2.36 | 2.08 / 1.63 | 4.11 / 3.43 |
+| Source unit, plain / cascoded (uA) | 2.44 / 2.32 | 1.79 / 1.67 | 3.35 / 3.21 |
+| NMOS sink margin (mV) | 63 | 68 | 65 |
+| PMOS source margin (mV) | 72 | 53 | 91 |
+| VBN, VBNC (V) | 0.269, 0.468 | 0.320, 0.522 | 0.218, 0.428 |
+| VBP, VBPC (V) | 0.800, 0.590 | 0.624, 0.457 | 0.986, 0.729 |
+| VCM, VCMI (V) | 0.600, 0.300 | 0.540, 0.270 | 0.660, 0.331 |
+| Settling within 2 % after the 10 us ramp (us) | 0.59 | 0.67 | 0.51 |
+| VCMI within 2 mV after the ramp (us) | 0.15 | 0.25 | 0.09 |
+
+## Design failures and fixes
+
+- Wide single fingers. The first VBP diode was one 20 um finger, and a 10/1 copy of it carried 4.1 uA instead of 2.5 uA. Every device is now built from unit fingers.
+- Trim mirror gain. A plain 5:1 NMOS mirror from a 0.3 V diode into a 0.73 V drain gave 22 % extra gain, and the gain changed by ±7 % over the corners. The NMOS output conductance is about 3 % per 100 mV even at L = 8 um. The mirror is now cascoded, and its gain holds within ±1 %.
+- Unequal core branches. Without XMN1C, XMN1 at 0.8 V drain carried 23 % more than XMN2, and gm1·R moved by ±5 % with process. With the replica-biased cascode the branches agree within 1 %.
+- Cascode margins. A 1.25/0.5 diode left the sink 40 mV below saturation. Long narrow diodes tracked poorly (73 to 150 mV over the corners). The final diodes are 0.25/0.7 (NMOS) and 0.5/0.5 (PMOS).
+- Start-up. With VBP held at VDD and NC at VSS for 2 us and then released, a core without XMS3 stays off at tt and slow_cold. With the start-up branch, NC passes 0.15 V within 55 ns of the release at all three corners. This check needs the core nodes on ports, so it is not one of the testbenches.
+- Divider impedance. Four 88 kohm segments settled VCMI with a 0.5 us time constant. The segments are now 44 kohm.
+
+## Open problems
+
+- The trim step holds within ±1.1 % at tt, slow_cold and fast_hot only because the process and temperature errors cancel there. At ss and 27 °C the step is 7.4 % high, at ff and 27 °C 7.3 % low, at ss and 85 °C 7.8 % high, and at ff and −20 °C 7.1 % low (same testbench, corners set by hand). The Vgs/R term carries the NMOS threshold spread (±39 mV on a reference near 0.45 V). A ratio of rhigh to rppd cannot replace it, because their corners differ (±25 % against ±10 %).
+- VCMI moves by 5 mV (7 mV at slow_cold) when the bottom plates dump 0.25 pC each period (a 50 mV input common-mode error on 2 × 2.52 pF). This is a common-mode shift only.
+- VBP is the core's own diode, so charge coupled from the OTA tail and loads disturbs the core directly.
+- The PMOS cascode margin is 53 mV at slow_cold, just under the 60 mV target.
