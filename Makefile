@@ -5,7 +5,7 @@ BENCH ?= hold
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test sim signoff switches cases clean
+.PHONY: all build test sim signoff blocks switches cases clean
 
 all: test
 
@@ -22,9 +22,17 @@ sim:
 signoff:
 	signoff run $(CONFIG)
 
-# switch on-resistance at slow_cold, run by hand (its figures are in the README)
+BLOCKS = benches/blocks/blocks.toml
+BLOCK_BENCHES = bias_op bias_startup caps_ac clkgen_timing ota_ac ota_fold ota_start ota_tran \
+	switches_ron switches_tran trimdac_dc
+
+# every block testbench at one corner
+blocks:
+	for bench in $(BLOCK_BENCHES); do signoff sim $(BLOCKS) $$bench --corner $(CORNER) || exit 1; done
+
+# switch on-resistance at slow_cold, whose figures are in the README
 switches:
-	signoff sim signoff/switches.toml switch_resistance --corner slow_cold
+	signoff sim $(BLOCKS) switches_ron --corner slow_cold
 
 # rewrite the raw-file test cases from ngspice
 cases:

@@ -22,6 +22,7 @@ rinn inn_source inn 2k
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 tran 1n 3.55u uic
+rusage time tranpoints
 write droop.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 .endc
 .end

@@ -18,6 +18,7 @@ rinn inn_source inn 2k
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a) i(vsupply)
 tran 1n 10.6u uic
+rusage time tranpoints
 write hold.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a) i(vsupply)
 .endc
 .end

@@ -21,6 +21,7 @@ NOISE_DECK = """* halsh hold-phase noise
 .control
 set num_threads=1
 noise v(outp,outn) vinp dec 20 1 100meg
+rusage time
 setplot noise1
 write noise.raw onoise_spectrum
 .endc

@@ -18,6 +18,7 @@ rinn inn_source inn 2k
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 tran 0.5n 5.05u uic
+rusage time tranpoints
 write settle.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 .endc
 .end

@@ -18,6 +18,7 @@ rinn inn_source inn 2k
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 tran 1n 34.6u uic
+rusage time tranpoints
 write sfdr.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 .endc
 .end

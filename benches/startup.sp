@@ -39,6 +39,7 @@ rtrim0 trim0_source trim0 1k
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(vcm) v(clk) v(xdut.xbias.rs)
 tran 2n 24u uic
+rusage time tranpoints
 write startup.raw v(vdd) v(outp) v(outn) v(vcm) v(clk) v(xdut.xbias.rs)
 .endc
 .end

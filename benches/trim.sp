@@ -34,6 +34,7 @@ rtrim0 trim0_source trim0 1k
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 tran 1n 9.0u uic
+rusage time tranpoints
 write trim.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 .endc
 .end

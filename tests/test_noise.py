@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from halsh.noise import feedback_factor, ktc_rms, root_sum_square
+from halsh.noise import feedback_factor, hold_noise, ktc_rms, root_sum_square
 
 
 def test_ktc_known_value():
@@ -23,40 +24,38 @@ def test_bad_inputs_fail(cap, beta):
         ktc_rms(cap, beta, 27.0)
 
 
+def spectrum(white, flicker_at_1k, leak_at_1k=0.0):
+    frequency = np.logspace(0, 8, 8001)
+    power = white ** 2 + flicker_at_1k ** 2 * 1e3 / frequency + leak_at_1k ** 2 * (1e3 / frequency) ** 2
+    return frequency, np.sqrt(power)
+
+
 def test_hold_noise_of_white_plus_flicker():
-    import numpy as np
+    white, flicker = 10e-9, 20e-9
+    total, low = hold_noise(*spectrum(white, flicker), 1e3)
 
-    from halsh.noise import hold_noise
-
-    frequency = np.logspace(0, 8, 8001)
-    white = 10e-9
-    flicker_at_1k = 20e-9
-    density = np.sqrt(white ** 2 + flicker_at_1k ** 2 * 1e3 / frequency)
-    total, low = hold_noise(frequency, density, 1e3)
-
-    # white over 1 kHz to 100 MHz, flicker over 1 Hz to 100 MHz
-    expected = np.sqrt(white ** 2 * (1e8 - 1e3) + flicker_at_1k ** 2 * 1e3 * np.log(1e8))
+    # white and flicker from 1 Hz to 100 MHz
+    expected = np.sqrt(white ** 2 * (1e8 - 1) + flicker ** 2 * 1e3 * np.log(1e8))
     assert total == pytest.approx(expected, rel=2e-3)
-    assert low == pytest.approx(np.sqrt((white ** 2 + flicker_at_1k ** 2) * 1e3 * np.log(1e3)), rel=1e-6)
+    assert low == pytest.approx(np.sqrt(white ** 2 * 999 + flicker ** 2 * 1e3 * np.log(1e3)), rel=1e-3)
 
 
-def test_hold_noise_ignores_accumulation_below_the_corner():
-    import numpy as np
+def test_hold_noise_takes_out_the_leakage_term():
+    clean = hold_noise(*spectrum(10e-9, 20e-9), 1e3)[0]
+    leaky = hold_noise(*spectrum(10e-9, 20e-9, leak_at_1k=200e-9), 1e3)[0]
+    assert leaky == pytest.approx(clean, rel=2e-3)
 
-    from halsh.noise import hold_noise
 
-    frequency = np.logspace(0, 8, 8001)
-    clean = np.full(frequency.size, 10e-9)
-    drifting = np.sqrt(clean ** 2 + (5e-4 / frequency) ** 2)
-    assert hold_noise(frequency, drifting, 1e3)[0] < 1.3 * hold_noise(frequency, clean, 1e3)[0]
+def test_flicker_is_kept_whatever_the_leakage():
+    # doubling the flicker must show, with or without a leakage term beside it
+    for leak in (0.0, 200e-9):
+        small = hold_noise(*spectrum(1e-12, 20e-9, leak), 1e3)[0]
+        large = hold_noise(*spectrum(1e-12, 40e-9, leak), 1e3)[0]
+        assert large / small == pytest.approx(2.0, rel=0.05)
 
 
 def test_hold_noise_rejects_bad_spectra():
-    import numpy as np
-
-    from halsh.noise import hold_noise
-
     with pytest.raises(ValueError):
         hold_noise(np.array([1.0, 10.0, 100.0]), np.array([1.0, np.nan, 1.0]), 10.0)
     with pytest.raises(ValueError):
-        hold_noise(np.array([1.0, 10.0, 100.0]), np.array([1.0, 1.0, 1.0]), 1e3)
+        hold_noise(*spectrum(10e-9, 20e-9), 1e7)

@@ -40,6 +40,7 @@ rclk clk_source clk 50
 .control
 set num_threads=1
 tran 1n {stop} {start} uic
+rusage time tranpoints
 write holdpoint.raw
 .endc
 .end
@@ -176,6 +177,7 @@ AC_DECK = """* halsh hold loop, {mode} {injection} injection
 .control
 set num_threads=1
 ac dec {points} {start} {stop}
+rusage time
 write {name}.raw v(xdut.xcore.outp_drive) v(xdut.xcore.outn_drive) v(outp) v(outn) v(xdut.xcore.sump) v(xdut.xcore.sumn) i(vprobep) i(vproben)
 .endc
 .end

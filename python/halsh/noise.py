@@ -24,14 +24,41 @@ def root_sum_square(*terms):
     return math.sqrt(sum(term * term for term in terms))
 
 
-def hold_noise(frequency, density, corner):
+def low_frequency_fit(frequency, power, lowest, highest):
+    """Fit power = a/f^2 + b/f + c between lowest and highest, each term at least zero.
+
+    The a/f^2 term is charge that leaks onto a node that .noise never resets, b/f is flicker
+    noise and c is white noise. The fit weighs each point by its own size.
+    """
+    band = (frequency >= lowest) & (frequency <= highest)
+    if np.count_nonzero(band) < 6:
+        raise ValueError("too few points to fit the low-frequency spectrum")
+    f = frequency[band]
+    y = power[band]
+    terms = np.stack([f ** -2.0, f ** -1.0, np.ones_like(f)], axis=1) / y[:, None]
+    active = [0, 1, 2]
+    while True:
+        solution, *_ = np.linalg.lstsq(terms[:, active], np.ones_like(f), rcond=None)
+        if np.all(solution >= 0.0):
+            break
+        active.pop(int(np.argmin(solution)))
+        if not active:
+            raise ValueError("no non-negative fit of the low-frequency spectrum")
+    coefficients = np.zeros(3)
+    coefficients[active] = solution
+    return coefficients
+
+
+def hold_noise(frequency, density, corner, fit_top=None):
     """Integrated output noise of the hold phase from an ngspice .noise spectrum (V/rtHz).
 
-    .noise sees the nodes that float in hold (summing nodes, CMFB plates) as never reset,
-    so below a few kHz it integrates their leakage noise over seconds, where the circuit
-    resets them every period. The spectrum is therefore integrated from corner upwards, and
-    the part below corner is taken as flicker noise falling as 1/f from its density at
-    corner, down to the lowest simulated frequency. Returns the total and that low part.
+    .noise sees the nodes that float in hold (the summing nodes above all) as never reset,
+    so at low frequency it integrates their leakage noise as a/f^2 over seconds, where the
+    circuit resets them every period. The spectrum from corner to fit_top (default 100 times
+    corner) is fitted as a/f^2 + b/f + c. The a/f^2 term is taken out over the whole range;
+    above corner the rest of the simulated spectrum is integrated, and below corner the
+    fitted flicker and white terms down to the lowest simulated frequency.
+    Returns the total and its part below corner.
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
@@ -39,12 +66,17 @@ def hold_noise(frequency, density, corner):
         raise ValueError("need matching frequency and density vectors")
     if not (np.all(np.isfinite(density)) and np.all(density >= 0.0) and np.all(np.diff(frequency) > 0)):
         raise ValueError("density must be finite and non-negative over rising frequencies")
-    if not frequency[0] < corner < frequency[-1]:
-        raise ValueError("corner frequency outside the simulated range")
+    fit_top = 100.0 * corner if fit_top is None else fit_top
+    if not frequency[0] < corner < fit_top <= frequency[-1]:
+        raise ValueError("corner or fit range outside the simulated range")
     power = density ** 2
+    leak, flicker, white = low_frequency_fit(frequency, power, corner, fit_top)
+
     upper = frequency >= corner
     grid = np.concatenate(([corner], frequency[upper]))
     values = np.concatenate(([np.interp(corner, frequency, power)], power[upper]))
-    band = np.trapezoid(values, grid)
-    low = values[0] * corner * np.log(corner / frequency[0])
+    band = np.trapezoid(values, grid) - leak * (1.0 / corner - 1.0 / frequency[-1])
+    low = flicker * np.log(corner / frequency[0]) + white * (corner - frequency[0])
+    if band < 0.0:
+        raise ValueError("the leakage term exceeds the integrated spectrum")
     return math.sqrt(band + low), math.sqrt(low)
