@@ -71,7 +71,7 @@ part is not built yet, the case stands on the pending list (signoff/pending).
      - The CPU estimate was too low by 2.5 times, so the benches would pass the CI time.
      - Degrades CI time
      - The whole run is held within 90 CPU minutes: 3 held samples a state in the offset bench and
-       short lead-ins.
+       short warm-ups.
      - The CPU seconds and time points of each bench in the README, from the first whole run.
    * - T1
      - The trim-step bench printed (output at 31 - output at 0)/31, so one step above 0.8 mV could

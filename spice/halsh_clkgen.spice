@@ -10,7 +10,7 @@ XNA A0 CLKI PH2B VDD VSS halsh_clkgen_nand
 XNB B0 CLKB PH1B VDD VSS halsh_clkgen_nand
 
 * track chain, PH1A tapped after the first stage
-* Three delay stages between the PH1A tap and PH1 set the 1.0 to 1.3 ns lead of PH1A.
+* Three delay stages between the PH1A tap and PH1 set the 1.0 to 1.3 ns advance of PH1A.
 XDA1 A1 A0 VDD VSS halsh_clkgen_delay
 XIA1 AT A1 VDD VSS halsh_clkgen_inv wn=0.5u wp=1u
 XIA2 PH1A AT VDD VSS halsh_clkgen_inv wn=1u wp=2u

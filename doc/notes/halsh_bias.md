@@ -4,7 +4,7 @@
 
 The bias is a PMOS constant-gm core. A 10/1 PMOS diode (XMP1) and four copies of it with a 22 kohm rppd resistor in their source (XMP2A to XMP2D, XRC) share one gate, and a long NMOS mirror (20/8, four fingers) closes the loop. The diode XMP1 is the VBP reference itself, so the OTA tail and loads copy the device whose gm the resistor fixes, and gm1·R of the OTA input pair stays within 2 % over process, temperature and supply. XMN1 is cascoded by XMN1C, whose gate comes from a replica stack (XMQP, XMQ2, XMQ1), so both core NMOS devices see the same drain voltage.
 
-VBN, VBNC and VBPC are mirrored from VBP. The cascode gates come from narrow diodes sized so that the sink or source under a contract-size cascode sits above its saturation voltage by the margins in the table below.
+VBN, VBNC and VBPC are mirrored from VBP. The cascode gates come from narrow diodes sized so that the sink or source under a standard cascode unit sits above its saturation voltage by the margins in the table below.
 
 VBT carries the trim DAC unit current. The sum of a copy of the core current (rising with temperature) and a gate-source voltage over a second rppd resistor (XMVA, XMVB, XRV, falling with temperature) is mirrored 5:1 by a cascoded NMOS mirror into 13 copies of the DAC unit (1/10 PMOS). With both terms referred to rppd, the unit current follows 1/R as gm1 does, and the weight of XRV sets the balance between the two terms.
 
@@ -29,7 +29,7 @@ Build every mirror device from 10 um PMOS or 5 um NMOS fingers (ng = w/10u or w/
 
 ## Results
 
-Testbenches bias_op, bias_startup and trimdac_dc in benches/blocks. Currents are those of one contract unit (NMOS 5/2, PMOS 10/1) at VDD/2 on its drain, with and without a contract cascode. The margins are Vds minus the PSP saturation voltage of the unit under its cascode, read with `--schematic`.
+Testbenches bias_op, bias_startup and trimdac_dc in benches/blocks. Currents are those of one bias unit (NMOS 5/2, PMOS 10/1) at VDD/2 on its drain, with and without a standard cascode. The margins are Vds minus the PSP saturation voltage of the unit under its cascode, read with `--schematic`.
 
 | Quantity | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -31,4 +31,4 @@ Track starts 1.5 to 2.3 ns after CLK rises. The generator with the switch gates 
 
 ## Problems met
 
-With PH1A tapped after the second delay stage, PH1A led PH1 by only 0.64 ns at tt, and the fast corner would have come close to the 0.5 ns minimum. The tap was moved to the first stage, and two small inverters now restore its polarity, which gives a lead of 1.05 to 1.30 ns.
+With PH1A tapped after the second delay stage, PH1A led PH1 by only 0.64 ns at tt, and the fast corner would have come close to the 0.5 ns minimum. The tap was moved to the first stage, and two small inverters now restore its polarity, which gives an advance of 1.05 to 1.30 ns.
