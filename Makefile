@@ -34,9 +34,9 @@ blocks:
 switches:
 	signoff sim $(BLOCKS) switches_ron --corner slow_cold
 
-# rewrite the raw-file test cases from ngspice
+# write the raw-file test cases into build/raw_cases, as the tests do for themselves
 cases:
-	tests/cases/make_raw_cases.sh
+	tests/cases/make_raw_cases.sh build/raw_cases
 
 clean:
 	rm -rf build

@@ -80,5 +80,6 @@ part is not built yet, the case stands on the pending list (signoff/pending).
      - Hides a trim_step failure
      - The bench holds codes 0, 1, 2, 4, 8 and 16, derives each group's weight, and prints the
        largest of the 31 adjacent steps as step_mv (the average is kept as mean_step_mv).
-     - ``tests/test_trim.py``: a 17-unit top group reads a 1.0 mV step at code 15 to 16; the trim
-       bench at every corner.
+     - ``tests/test_trim.py``: a 17-unit top group reads a 1.0 mV step at code 15 to 16. The planted
+       fault trim_msb_extra_unit adds that unit to the trim DAC, and trim_step must fail at every
+       corner (0.97 mV against a mean step of 0.51 mV at tt).

@@ -1,6 +1,17 @@
 import pathlib
+import subprocess
 import sys
+
+import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-CASES = ROOT / "tests" / "cases"
+GENERATOR = ROOT / "tests" / "cases" / "make_raw_cases.sh"
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    """The raw-file cases, written afresh by ngspice for this test session."""
+    folder = tmp_path_factory.mktemp("raw_cases")
+    subprocess.run(["sh", str(GENERATOR), str(folder)], check=True)
+    return folder

@@ -1,13 +1,12 @@
 import numpy as np
 import pytest
 
-from conftest import CASES
 from halsh.rawfile import RawFileError, read_raw, read_single
 
 
 @pytest.mark.parametrize("name", ["rc_binary.raw", "rc_ascii.raw"])
-def test_rc_step_reads(name):
-    plot = read_single(CASES / name)
+def test_rc_step_reads(cases, name):
+    plot = read_single(cases / name)
     time = plot["time"]
     out = plot["v(out)"]
     assert plot.names == ["time", "v(in)", "v(out)"]
@@ -18,22 +17,22 @@ def test_rc_step_reads(name):
     assert np.interp(2e-9, time, out) == pytest.approx(expected, abs=5e-3)
 
 
-def test_binary_and_ascii_agree():
-    binary = read_single(CASES / "rc_binary.raw")
-    ascii_ = read_single(CASES / "rc_ascii.raw")
+def test_binary_and_ascii_agree(cases):
+    binary = read_single(cases / "rc_binary.raw")
+    ascii_ = read_single(cases / "rc_ascii.raw")
     assert np.allclose(binary["v(out)"], ascii_["v(out)"], rtol=1e-12)
 
 
-def test_complex_ac():
-    plot = read_single(CASES / "rc_ac_ascii.raw")
+def test_complex_ac(cases):
+    plot = read_single(cases / "rc_ac_ascii.raw")
     assert plot.complex
     assert abs(plot["v(out)"][0]) == pytest.approx(1.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("name", ["rc_binary_truncated.raw", "rc_ascii_truncated.raw", "rc_ascii_garbled.raw"])
-def test_damaged_files_fail(name):
+def test_damaged_files_fail(cases, name):
     with pytest.raises(RawFileError):
-        read_raw(CASES / name)
+        read_raw(cases / name)
 
 
 def test_empty_file_fails(tmp_path):
@@ -43,6 +42,6 @@ def test_empty_file_fails(tmp_path):
         read_raw(path)
 
 
-def test_missing_vector_fails():
+def test_missing_vector_fails(cases):
     with pytest.raises(RawFileError):
-        read_single(CASES / "rc_binary.raw")["v(nowhere)"]
+        read_single(cases / "rc_binary.raw")["v(nowhere)"]

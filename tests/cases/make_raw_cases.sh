@@ -1,7 +1,9 @@
 #!/bin/sh
-# Write the raw-file test cases: an RC step in binary and ASCII, and a truncated copy of each
+# Write the raw-file test cases into a folder: an RC step in binary and ASCII, and damaged copies
 set -e
-cd "$(dirname "$0")"
+out=${1:?usage: make_raw_cases.sh FOLDER}
+mkdir -p "$out"
+cd "$out"
 work=$(mktemp -d)
 cat > "$work/rc.sp" <<'DECK'
 rc step for the raw reader
