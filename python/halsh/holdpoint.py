@@ -70,11 +70,7 @@ def snapshot(folder):
                                      start=SNAPSHOT_TIME - 5e-9))
     ngspice.run(deck, folder)
     plot = read_single(folder / "holdpoint.raw")
-    voltages = {}
-    for name in plot.names:
-        if name.startswith("v(") or not name.startswith(("i(", "time", "@")):
-            node = name[2:-1] if name.startswith("v(") else name
-            voltages[node] = float(plot[name][-1])
+    voltages = {name[2:-1]: float(plot[name][-1]) for name in plot.names if name.startswith("v(")}
     print(f"hold operating point: {len(voltages)} node voltages at {SNAPSHOT_TIME * 1e6:.2f} us", file=sys.stderr)
     return voltages
 

@@ -156,9 +156,11 @@ sample. Time points are the accepted transient steps. The whole run takes 68 CPU
 ## Open items
 
 Everything that is not met or not built yet stands in signoff/pending with its reason: the test
-controller and its flow, the real-number model, the drawn cells and their extraction, the planted faults,
-and the crossing runs outside the three corners. The design notes in doc/notes keep each design failure
-met so far with its cause and fix, and doc/design_review.rst keeps the review of the plan.
+controller and its flow, the real-number model, the drawn cells and their extraction, three of the four
+planted faults, and the crossing runs outside the three corners. The planted fault that is in,
+trim_msb_extra_unit, gives the 16-unit trim group a 17th unit, and the run must see trim_step fail with
+it. The design notes in doc/notes keep each design failure met so far with its cause and fix, and
+doc/design_review.rst keeps the review of the plan.
 
 ## Repository
 
@@ -168,6 +170,6 @@ met so far with its cause and fix, and doc/design_review.rst keeps the review of
 | benches | whole-circuit testbenches (decks and Python command benches), with shared includes |
 | benches/blocks | block testbenches and their configuration (`make blocks CORNER=tt`) |
 | python/halsh | measurement code: coherent FFT and SFDR, worst-case picks, trim procedure, kT/C, loop gain, raw-file reader |
-| tests | pytest tests of the measurement code, with the inputs they use in tests/cases |
+| tests | pytest tests of the measurement code; tests/cases holds the generator of their raw-file inputs and tests/faults the planted faults |
 | signoff | the locked limits, the configuration and the pending list |
 | tools | datasheet.py, which writes the results tables of this page |
