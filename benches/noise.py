@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """halsh noise bench: hold-phase .noise to 100 MHz plus the sampled kT/C (an estimate)"""
-import math
 import os
 import pathlib
 import sys

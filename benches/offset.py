@@ -75,10 +75,7 @@ def held_values(folder, name, header_text, trim_text, periods, vdd):
     ngspice.run(deck, folder)
     plot = read_single(folder / f"{name}.raw")
     count = periods - LEAD_IN
-    _, _, outputs, _ = held.hold_samples(
-        plot["time"], plot["v(clk)"], plot["v(xdut.ph1a)"], plot["v(inp)"] - plot["v(inn)"],
-        plot["v(outp)"] - plot["v(outn)"], vdd, LEAD_IN, count)
-    return outputs
+    return held.bench_samples(plot, vdd, LEAD_IN, count)[2]
 
 
 def mean(values):

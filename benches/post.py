@@ -29,11 +29,8 @@ def differential(plot, plus, minus):
     return plot[plus] - plot[minus]
 
 
-def samples(plot, lead_in, count, read_delay=450e-9):
-    return held.hold_samples(
-        plot["time"], plot["v(clk)"], plot["v(xdut.ph1a)"],
-        differential(plot, "v(inp)", "v(inn)"), differential(plot, "v(outp)", "v(outn)"),
-        supply(), lead_in, count, read_delay)
+def samples(plot, lead_in, count):
+    return held.bench_samples(plot, supply(), lead_in, count)
 
 
 def figure(name, value):
@@ -100,6 +97,14 @@ def droop():
     figure("droop_uv", 1e6 * abs(stop - start))
 
 
+def settled_from(instants, outside, what):
+    """First instant after which every later one is inside its window; the last three must be."""
+    off = np.nonzero(outside)[0]
+    if instants.size < 4 or (off.size and off[-1] >= instants.size - 3):
+        raise held.WaveformError(f"{what} still off in the last three readings of the run")
+    return instants[off[-1] + 1] if off.size else instants[0]
+
+
 def startup():
     plot = load("startup")
     time = plot["time"]
@@ -109,20 +114,14 @@ def startup():
     bias = plot["v(vdd)"] - plot["v(xdut.xbias.rs)"]
     starts = np.arange(ramp_end, time[-1] - PERIOD, PERIOD)
     means = np.array([held.mean_over(time, bias, start, start + PERIOD) for start in starts])
-    off = np.nonzero(np.abs(means - means[-1]) > 0.02 * abs(means[-1]))[0]
-    if starts.size < 4 or (off.size and off[-1] >= starts.size - 3):
-        raise held.WaveformError("bias current still moving in the last three periods of the run")
-    bias_time = starts[off[-1] + 1] - ramp_end if off.size else 0.0
+    bias_time = settled_from(starts, np.abs(means - means[-1]) > 0.02 * abs(means[-1]), "bias current") - ramp_end
 
     # output common mode against VCM where the ADC reads it, 450 ns into each hold
     falls = held.crossings(time, plot["v(clk)"], supply() / 2, falling=True)
     reads = falls[falls > ramp_end] + 450e-9
     reads = reads[reads < time[-1]]
     common = held.at(time, (plot["v(outp)"] + plot["v(outn)"]) / 2 - plot["v(vcm)"], reads)
-    off = np.nonzero(np.abs(common) > 10e-3)[0]
-    if reads.size < 4 or (off.size and off[-1] >= reads.size - 3):
-        raise held.WaveformError("output common mode still off VCM in the last three holds of the run")
-    common_time = reads[off[-1] + 1] - ramp_end if off.size else reads[0] - ramp_end
+    common_time = settled_from(reads, np.abs(common) > 10e-3, "output common mode") - ramp_end
     figure("time_us", 1e6 * max(bias_time, common_time, 0.0))
     figure("bias_us", 1e6 * bias_time)
     figure("common_mode_us", 1e6 * common_time)

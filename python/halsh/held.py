@@ -52,6 +52,13 @@ def hold_samples(time, clock, sample_phase, inputs, output, supply, lead_in, cou
     return instants, at(time, inputs, instants), at(time, output, falls + read_delay), falls
 
 
+def bench_samples(plot, supply, lead_in, count, read_delay=450e-9):
+    """hold_samples on a bench raw file with the halsh_top probe names."""
+    return hold_samples(
+        plot["time"], plot["v(clk)"], plot["v(xdut.ph1a)"], plot["v(inp)"] - plot["v(inn)"],
+        plot["v(outp)"] - plot["v(outn)"], supply, lead_in, count, read_delay)
+
+
 def settling_time(time, output, start, end, tolerance):
     """Time from start until output stays within tolerance of its value at end."""
     final = at(time, output, end)[0]
