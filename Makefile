@@ -5,7 +5,7 @@ BENCH ?= hold
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test sim signoff blocks switches cases clean
+.PHONY: all build test sim signoff blocks switches cases layout clean
 
 all: test
 
@@ -33,6 +33,24 @@ blocks:
 # switch on-resistance at slow_cold, whose figures are in the README
 switches:
 	signoff sim $(BLOCKS) switches_ron --corner slow_cold
+
+# drawn cells, from their Magic scripts into build/layout
+LAYOUT_CELLS ?= halsh_caps halsh_switches halsh_ota
+PDK_ROOT ?= /opt/pdk
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Magic exits 0 after a script error, so check its log and the files it should have written.
+layout:
+	mkdir -p build/layout
+	for cell in $(LAYOUT_CELLS); do \
+		echo "drawing $$cell"; \
+		rm -f build/layout/$$cell.mag build/layout/$$cell.gds; \
+		(cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl \
+			< /dev/null > $$cell.log 2>&1); \
+		if grep -q "^Error" build/layout/$$cell.log || [ ! -s build/layout/$$cell.mag ] \
+			|| [ ! -s build/layout/$$cell.gds ]; then \
+			echo "layout of $$cell failed, see build/layout/$$cell.log"; exit 1; fi; \
+	done
 
 # write the raw-file test cases into build/raw_cases, as the tests do for themselves
 cases:
