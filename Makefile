@@ -5,7 +5,7 @@ BENCH ?= hold
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test sim signoff blocks switches cases layout clean
+.PHONY: all build test sim signoff blocks switches crossings cases layout pictures clean
 
 all: test
 
@@ -23,7 +23,7 @@ signoff:
 	signoff run $(CONFIG)
 
 BLOCKS = benches/blocks/blocks.toml
-BLOCK_BENCHES = bias_op bias_startup caps_ac clkgen_timing ota_ac ota_fold ota_start ota_tran \
+BLOCK_BENCHES = bias_op bias_ramp bias_startup caps_ac clkgen_timing ota_ac ota_fold ota_start ota_tran \
 	switches_ron switches_tran trimdac_dc
 
 # every block testbench at one corner
@@ -33,6 +33,10 @@ blocks:
 # switch on-resistance at slow_cold, whose figures are in the README
 switches:
 	signoff sim $(BLOCKS) switches_ron --corner slow_cold
+
+# each block's shortest testbench at the crossings beyond the four corners, into doc/crossings.md
+crossings:
+	$(PYTHON) tools/crossings.py
 
 # drawn cells, from their Magic scripts into build/layout
 LAYOUT_CELLS ?= halsh_caps halsh_switches halsh_ota
@@ -51,6 +55,10 @@ layout:
 			|| [ ! -s build/layout/$$cell.gds ]; then \
 			echo "layout of $$cell failed, see build/layout/$$cell.log"; exit 1; fi; \
 	done
+
+# pictures of the drawn cells for the documents, from build/layout
+pictures:
+	klayout -zz -r tools/layout_png.py -rd cells="$(LAYOUT_CELLS)"
 
 # write the raw-file test cases into build/raw_cases, as the tests do for themselves
 cases:

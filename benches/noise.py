@@ -19,10 +19,10 @@ NOISE_DECK = """* halsh hold-phase noise
 {levels}
 .control
 set num_threads=1
-noise v(outp,outn) vinp dec 20 1 100meg
+noise v(outp,outn) vinp dec 20 1 100meg 1
 rusage time
 setplot noise1
-write noise.raw onoise_spectrum
+write noise.raw all
 .endc
 .end
 """
@@ -51,6 +51,8 @@ def main():
     frequency = np.real(spectra[0]["frequency"])
     density = np.real(spectra[0]["onoise_spectrum"])
     hold, below = noise.hold_noise(frequency, density, CORNER_FREQUENCY)
+    devices = {name: np.real(spectra[0][name]) for name in noise.device_totals(spectra[0].names)}
+    largest = noise.contributors(frequency, devices, CORNER_FREQUENCY)
 
     sampled = noise.ktc_rms(sampling, beta, temp)
     print(f"beta {beta:.4f}, Cs {sampling * 1e12:.4f} pF at {temp} C", file=sys.stderr)
@@ -59,6 +61,11 @@ def main():
     print(f"ktc_uv = {sampled * 1e6:.6g}")
     print(f"total_uv = {noise.root_sum_square(hold, sampled) * 1e6:.6g}")
     print(f"beta = {beta:.6g}")
+
+    # largest devices above the corner frequency
+    for rank, (device, rms) in enumerate(largest, start=1):
+        print(f"contributor {rank}: {device} {rms * 1e6:.4g} uV")
+        print(f"contributor_{rank}_uv = {rms * 1e6:.6g}")
 
 
 if __name__ == "__main__":

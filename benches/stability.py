@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""halsh stability bench: hold and common-mode loop margins at the hold operating point"""
+"""halsh stability bench: hold, common-mode and gain-boost loop margins at the hold operating point"""
 import math
 import os
 import pathlib
@@ -10,11 +10,21 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"
 from halsh import holdpoint, ngspice  # noqa: E402
 from halsh.loopgain import phase_margin  # noqa: E402
 
+# one side's swing edge, a quarter of the 1 Vpp differential input
+EDGE = 0.25
+
+
+def decibels(loop):
+    return 20 * math.log10(abs(loop[0]))
+
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     ngspice.write_spiceinit(folder)
-    results = holdpoint.loop_runs(folder, holdpoint.snapshot(folder))
+
+    # hold and common-mode loops at mid-scale
+    voltages = holdpoint.snapshot(folder)
+    results = holdpoint.loop_runs(folder, voltages)
     for mode, prefix in (("differential", "hold"), ("common", "cm")):
         frequency, loop = results[mode]
         crossover, margin = phase_margin(frequency, loop)
@@ -22,7 +32,28 @@ def main():
               file=sys.stderr)
         print(f"pm_{prefix}_deg = {margin:.6g}")
         print(f"ugf_{prefix}_mhz = {crossover / 1e6:.6g}")
-        print(f"dc_{prefix}_db = {20 * math.log10(abs(loop[0])):.6g}")
+        print(f"dc_{prefix}_db = {decibels(loop):.6g}")
+
+    # gain-boost loops, each broken at its cascode gate
+    margins = []
+    for output, (frequency, loop) in holdpoint.boost_runs(folder, voltages).items():
+        crossover, margin = phase_margin(frequency, loop)
+        margins.append(margin)
+        print(f"pm_boost_{output}_deg = {margin:.6g}")
+        print(f"ugf_boost_{output}_mhz = {crossover / 1e6:.6g}")
+        print(f"dc_boost_{output}_db = {decibels(loop):.6g}")
+    print(f"pm_boost_deg = {min(margins):.6g}")
+
+    # hold loop gain with the output at each swing edge
+    edges = []
+    for sign, name in ((1, "upper"), (-1, "lower")):
+        edge_voltages = holdpoint.snapshot(folder, offset=sign * EDGE, name=f"holdpoint_{name}")
+        frequency, loop = holdpoint.loop_runs(folder, edge_voltages, points=2, start=1, stop=10,
+                                              modes=("differential",), tag=f"edge_{name}",
+                                              offset=sign * EDGE)["differential"]
+        edges.append(decibels(loop))
+        print(f"dc_edge_{name}_db = {edges[-1]:.6g}")
+    print(f"dc_edge_db = {min(edges):.6g}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@ Design review
 
 The plan of halsh was reviewed once before any design work, by reading the specification, the
 locked limits and the plan and working concrete cases through them by hand. A second reading of
-the plan added one case on the trim-step measurement. The table keeps each fault that held, the
+the plan added one case on the trim-step measurement. After the first whole circuit, a review of
+its netlists, benches and waveforms added cases Q1 to Q6. The table keeps each fault that held, the
 fix that the design or its benches carry, and the test or run that covers it. Where the covering
 part is not built yet, the case stands on the pending list (signoff/pending).
 
@@ -83,3 +84,59 @@ part is not built yet, the case stands on the pending list (signoff/pending).
      - ``tests/test_trim.py``: a 17-unit top group reads a 1.0 mV step at code 15 to 16. The planted
        fault trim_msb_extra_unit adds that unit to the trim DAC, and trim_step must fail at every
        corner (0.97 mV against a mean step of 0.51 mV at tt).
+   * - Q1
+     - Linearity is worst slow and hot at the low supply, a corner the first sign-off did not hold.
+       The folding nodes sat at 0.25 V, so at the lower swing edge (OUTN = 0.29 V) the boosted NMOS
+       cascode had 44 mV across it, and the PMOS cascode had 82 mV at the upper edge. The hold
+       loop's DC gain at the swing edges fell to 30.5 dB at slow_hot, against 65 dB at mid-scale,
+       and SFDR read 81.8 dB there.
+     - Hides a failure of sfdr and gain_error
+     - Corner slow_hot in the lock. The cascode bias was rebalanced in halsh_bias (VBNC diode
+       0.25/0.7 to 0.5/0.7, VBPC diode 0.5/0.5 to 0.7/0.5), which puts the folding nodes at 0.18 V
+       and LOADP at 0.90 V at slow_hot. The edge gain is then 40.7 dB at slow_hot and 53.0 dB at
+       slow_cold, SFDR 91.2 dB and gain error 0.055 % at slow_hot (schematic core,
+       ``signoff sim signoff/halsh.toml stability|sfdr|gain --corner slow_hot``).
+     - The stability bench prints dc_edge_db (the worse of dc_edge_upper_db and dc_edge_lower_db)
+       at every corner; every row is held at slow_hot in ``signoff run signoff/halsh.toml``.
+   * - Q2
+     - Each boost amplifier closes a local loop around its cascode, and its stability was not
+       shown. A boost loop near its margin makes a slow doublet in the settling.
+     - Unshown requirement
+     - None needed: both boost loops have 63 to 65° of margin at 18 to 21 MHz (schematic core,
+       slow_hot and slow_cold).
+     - The stability bench breaks each boost loop at its cascode gate (double injection at the
+       hold operating point) and prints pm_boost_deg, the worse side, at every corner. The row
+       pm_boost of signoff/halsh.toml holds it at 55° or more.
+   * - Q3
+     - The noise margin was thin (130 µV at fast_hot against 150 µV), and the OTA's hold-phase
+       noise (about 108 µV) was larger than the sampled kT/C. Summing-node capacitance from the
+       layout lowers β and raises both.
+     - Threatens noise after extraction
+     - The output capacitor was raised from 1 pF to 2 pF differential (two 1 pF halves), which
+       uses part of the settling margin. The hold-phase noise at fast_hot fell from 108 µV to
+       91 µV and the total from 130 µV to 119 µV (schematic core,
+       ``signoff sim signoff/halsh.toml noise --corner fast_hot``).
+     - The noise bench prints its five largest devices above 1 kHz (contributor lines and
+       contributor_N_uv) at every corner; the extracted total in the whole run keeps 10 % margin.
+   * - Q4
+     - The bootstrapped switch's MN7 sees up to 0.22 V over VDD drain to source at turn-off. The
+       SG13G2 Process Specification, section 2.1, allows 1.65 V on the thin-oxide devices.
+     - Reliability
+     - Every terminal pair of every device in halsh_switches is held to 1.65 V.
+     - The block bench switches_stress prints max_device_v at every corner, held by a row of
+       signoff/halsh_switches.toml.
+   * - Q5
+     - Start-up was shown on a 100 ns supply ramp only, and a constant-gm core can stay at zero
+       current on a slow ramp.
+     - Start-up requirement at a limit
+     - None needed: on a 1 ms ramp the core current reaches half its final value at a supply of
+       0.41 to 0.51 V and is within 2 % before the ramp ends at every corner.
+     - The block bench bias_ramp (``signoff sim benches/blocks/blocks.toml bias_ramp --corner C``
+       for tt, slow_cold, slow_hot and fast_hot) prints time_us, 0 at every corner.
+   * - Q6
+     - A script of the project's own for LU.b and the wide-line spacing rules would repeat a check
+       that signoff's drc makes with the kit's deck.
+     - Would duplicate sign-off
+     - No own script. The README lists it among the checks not written, with this reason.
+     - The planted layout fault switches_no_substrate_ties leaves out the substrate ties of
+       halsh_switches, and signoff's drc must report rule LU.b.

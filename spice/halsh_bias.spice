@@ -40,11 +40,11 @@ XMBN VBN VBN VSS VSS sg13_lv_nmos w=10u l=2u ng=2
 
 * cascode bias
 XMBNC1 VBNC VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1
-* narrow diode, sink 60 to 70 mV above saturation
-XMBNC VBNC VBNC VSS VSS sg13_lv_nmos w=0.25u l=0.7u ng=1
+* Sets REF and so the folding nodes near 0.18 V, which leaves the boosted cascode 0.11 V at the lower swing edge at slow_hot.
+XMBNC VBNC VBNC VSS VSS sg13_lv_nmos w=0.5u l=0.7u ng=1
 XMBPC1 VBPC VBN VSS VSS sg13_lv_nmos w=5u l=2u ng=1
-* narrow diode, source 50 to 90 mV above saturation
-XMBPC VBPC VBPC VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+* Shares the 0.29 V above the upper swing edge between the PMOS load and its cascode at slow_hot.
+XMBPC VBPC VBPC VDD VDD sg13_lv_pmos w=0.7u l=0.5u ng=1
 
 * gate-source voltage over resistor
 XMV1 VY VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1

@@ -41,16 +41,8 @@ XD18 VSS VSS cap_cmim w=14.5u l=14.5u
 XD19 VSS VSS cap_cmim w=14.5u l=14.5u
 XD20 VSS VSS cap_cmim w=14.5u l=14.5u
 
-* output capacitor, two 0.5 pF halves in opposite orientation
-XCO1 OUTP OUTN cap_cmim w=18.25u l=18.25u
-XCO2 OUTN OUTP cap_cmim w=18.25u l=18.25u
+* output capacitor, two 1 pF halves in opposite orientation
+XCO1 OUTP OUTN cap_cmim w=25.8u l=25.8u
+XCO2 OUTN OUTP cap_cmim w=25.8u l=25.8u
 
-* estimated wire loads
-* Bottom plates at 7 % of Cs, the upper half of the usual range, because the Metal5 plates sit over a grounded
-* shield and the SIG route reaches five switches. Replace with extracted values once the array is drawn.
-XWSIGP SIGP VSS cparasitic c=180f
-XWSIGN SIGN VSS cparasitic c=180f
-* summing-node routes only, OTA gates are in its own netlist
-XWSUMP SUMP VSS cparasitic c=100f
-XWSUMN SUMN VSS cparasitic c=100f
 .ends halsh_caps

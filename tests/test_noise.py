@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from halsh.noise import feedback_factor, hold_noise, ktc_rms, root_sum_square
+from halsh.noise import contributors, device_totals, feedback_factor, hold_noise, ktc_rms, root_sum_square
 
 
 def test_ktc_known_value():
@@ -59,3 +59,32 @@ def test_hold_noise_rejects_bad_spectra():
         hold_noise(np.array([1.0, 10.0, 100.0]), np.array([1.0, np.nan, 1.0]), 10.0)
     with pytest.raises(ValueError):
         hold_noise(*spectrum(10e-9, 20e-9), 1e7)
+
+
+NOISE_NAMES = ["frequency", "onoise_spectrum", "onoise_rclk", "onoise_rclk_thermal",
+               "onoise_n.xdut.xota.xinp.nsg13_lv_pmos", "onoise_n.xdut.xota.xinp.nsg13_lv_pmos_flicker",
+               "onoise_n.xdut.xota.xinp.nsg13_lv_pmos_idid", "onoise_n.xdut.xota.xsfp.nsg13_lv_nmos",
+               "onoise_n.xdut.xota.xsfp.nsg13_lv_nmos_idid"]
+
+
+def test_device_totals_leave_out_sources_and_spectrum():
+    assert device_totals(NOISE_NAMES) == ["onoise_rclk", "onoise_n.xdut.xota.xinp.nsg13_lv_pmos",
+                                          "onoise_n.xdut.xota.xsfp.nsg13_lv_nmos"]
+
+
+def test_contributors_rank_by_band_rms():
+    frequency = np.logspace(0, 8, 801)
+    spectra = {"onoise_rclk": np.full_like(frequency, 1e-9),
+               "onoise_n.xdut.xota.xinp.nsg13_lv_pmos": np.full_like(frequency, 3e-9),
+               "onoise_n.xdut.xota.xsfp.nsg13_lv_nmos": np.full_like(frequency, 2e-9)}
+    largest = contributors(frequency, spectra, 1e3, count=2)
+    assert [device for device, _ in largest] == ["xota.xinp", "xota.xsfp"]
+    assert largest[0][1] == pytest.approx(3e-9 * np.sqrt(1e8 - 1e3), rel=1e-3)
+
+
+def test_contributors_fail_on_a_short_vector():
+    frequency = np.logspace(0, 8, 801)
+    with pytest.raises(ValueError):
+        contributors(frequency, {"onoise_rclk": np.ones(10)}, 1e3)
+    with pytest.raises(ValueError):
+        contributors(frequency, {}, 1e3)

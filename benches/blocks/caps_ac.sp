@@ -42,6 +42,10 @@ let csig_n_pf = 1e12*abs(imag(i(Vgc)))/w
 let csum_n_pf = 1e12*abs(imag(i(Vgd)))/w
 let cout_pf = 1e12*abs(imag(i(Vne)))/w
 let cout_gnd_pf = 1e12*abs(imag(i(Vge)))/w
+let ctot_sum_p_pf = 1e12*abs(imag(i(Vub)))/w
+let ctot_sum_n_pf = 1e12*abs(imag(i(Vud)))/w
+let sum_mismatch_pct = 200*abs(ctot_sum_p_pf - ctot_sum_n_pf)/(ctot_sum_p_pf + ctot_sum_n_pf)
+let cs_mismatch_pct = 200*abs(cs_p_pf - cs_n_pf)/(cs_p_pf + cs_n_pf)
 echo "cs_p_pf = $&cs_p_pf"
 echo "cs_n_pf = $&cs_n_pf"
 echo "csig_p_pf = $&csig_p_pf"
@@ -50,5 +54,9 @@ echo "csum_p_pf = $&csum_p_pf"
 echo "csum_n_pf = $&csum_n_pf"
 echo "cout_pf = $&cout_pf"
 echo "cout_gnd_pf = $&cout_gnd_pf"
+echo "ctot_sum_p_pf = $&ctot_sum_p_pf"
+echo "ctot_sum_n_pf = $&ctot_sum_n_pf"
+echo "sum_mismatch_pct = $&sum_mismatch_pct"
+echo "cs_mismatch_pct = $&cs_mismatch_pct"
 .endc
 .end

@@ -22,9 +22,9 @@ COMMON = """.include {header}
 .include {root}/benches/include/reference.spice
 .include {root}/benches/include/normal_mode.spice
 
-* input held at mid-supply through 2 kohm a side
-vinp inp_source 0 dc {{vdd/2}} ac {input_ac}
-vinn inn_source 0 dc {{vdd/2}} ac {input_ac} 180
+* input held about mid-supply through 2 kohm a side
+vinp inp_source 0 dc {{vdd/2 + {offset}}} ac {input_ac}
+vinn inn_source 0 dc {{vdd/2 - {offset}}} ac {input_ac} 180
 rinp inp_source inp 2k
 rinn inn_source inn 2k
 """
@@ -41,7 +41,7 @@ rclk clk_source clk 50
 set num_threads=1
 tran 1n {stop} {start} uic
 rusage time tranpoints
-write holdpoint.raw
+write {name}.raw
 .endc
 .end
 """
@@ -55,23 +55,29 @@ def cells():
     return netlist.parse(*texts)
 
 
-def common_text(folder, core_include=None, input_ac=0):
+def common_text(folder, core_include=None, input_ac=0, offset=0.0):
+    """Deck head: corner, cells, bench pins and an input held offset volts a side from mid-supply."""
     header = folder / "holdpoint.header.spice"
     header.write_text(ngspice.corner_header(os.environ["SIGNOFF_HEADER"]))
     core = core_include or f".include {ROOT}/spice/halsh_core.spice"
     return COMMON.format(header=header, netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, core=core,
-                         input_ac=input_ac)
+                         input_ac=input_ac, offset=f"{offset:.6g}")
 
 
-def snapshot(folder):
-    """Node voltages of the whole circuit in the middle of a hold, by a short transient."""
-    deck = folder / "holdpoint.sp"
-    deck.write_text(TRANSIENT.format(common=common_text(folder), root=ROOT, stop=SNAPSHOT_TIME,
-                                     start=SNAPSHOT_TIME - 5e-9))
+def snapshot(folder, offset=0.0, name="holdpoint"):
+    """Node voltages of the whole circuit in the middle of a hold, by a short transient.
+
+    The input is held offset volts a side from mid-supply, so the held output sits near
+    2*offset differential.
+    """
+    deck = folder / f"{name}.sp"
+    deck.write_text(TRANSIENT.format(common=common_text(folder, offset=offset), root=ROOT, stop=SNAPSHOT_TIME,
+                                     start=SNAPSHOT_TIME - 5e-9, name=name))
     ngspice.run(deck, folder)
-    plot = read_single(folder / "holdpoint.raw")
-    voltages = {name[2:-1]: float(plot[name][-1]) for name in plot.names if name.startswith("v(")}
-    print(f"hold operating point: {len(voltages)} node voltages at {SNAPSHOT_TIME * 1e6:.2f} us", file=sys.stderr)
+    plot = read_single(folder / f"{name}.raw")
+    voltages = {vector[2:-1]: float(plot[vector][-1]) for vector in plot.names if vector.startswith("v(")}
+    print(f"hold operating point: {len(voltages)} node voltages at {SNAPSHOT_TIME * 1e6:.2f} us, "
+          f"output {voltages.get('outp', 0.0) - voltages.get('outn', 0.0):+.4f} V", file=sys.stderr)
     return voltages
 
 
@@ -121,38 +127,75 @@ def sampling_capacitance(subcircuits, corner_cap):
 CLOCK_PHASES = ("ph1", "ph1b", "ph1a", "ph1ab", "ph2", "ph2b")
 
 
-def broken_ota(subcircuits):
-    """halsh_ota with its output devices' drains brought out apart from OUTP and OUTN.
+def rewired_ota(subcircuits, name, rewire, extra_ports=()):
+    """halsh_ota renamed to name, each MOS device's tokens passed through rewire.
 
-    The break sits between the devices that drive each output and everything the output
-    loads (feedback network, CMFB sense, wire load), so both the hold loop and the
-    common-mode loop pass through it.
+    rewire returns new tokens, or None to keep the device as it is.
     """
     cell = subcircuits["halsh_ota"]
-    lines = [".subckt halsh_ota_break " + " ".join(cell.ports) + " outp_drive outn_drive"]
-    moved = {"outp": 0, "outn": 0}
+    lines = [f".subckt {name} " + " ".join(list(cell.ports) + list(extra_ports))]
     for tokens in cell.lines:
         tokens = list(tokens)
         if tokens[0].startswith("x") and netlist.element_nodes(tokens)[1] in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            drain, gate = tokens[1], tokens[2]
-            if drain in moved and gate not in CLOCK_PHASES:
-                tokens[1] = f"{drain}_drive"
-                moved[drain] += 1
+            tokens = rewire(tokens) or tokens
         lines.append(" ".join(tokens))
-    lines.append(".ends halsh_ota_break")
-    if min(moved.values()) < 1:
-        raise netlist.NetlistError(f"no output device found to break at: {moved}")
+    lines.append(f".ends {name}")
     return "\n".join(lines)
 
 
-def broken_core(subcircuits):
-    """halsh_core calling the broken OTA; the drive nets stay internal to the core."""
+def broken_ota(subcircuits):
+    """halsh_ota with its output devices moved from OUTP and OUTN to OUTP_DRIVE and OUTN_DRIVE.
+
+    The break sits between the devices that drive each output and everything the output
+    loads (feedback network, CMFB sense, wire load), so both the hold loop and the
+    common-mode loop pass through it. An extracted device may name its drain as source,
+    so either terminal is moved.
+    """
+    moved = {"outp": 0, "outn": 0}
+
+    def rewire(tokens):
+        if tokens[2] in CLOCK_PHASES:
+            return None
+        for index in (1, 3):
+            if tokens[index] in moved:
+                moved[tokens[index]] += 1
+                return tokens[:index] + [f"{tokens[index]}_drive"] + tokens[index + 1:]
+        return None
+
+    text = rewired_ota(subcircuits, "halsh_ota_break", rewire, ("outp_drive", "outn_drive"))
+    if min(moved.values()) < 1:
+        raise netlist.NetlistError(f"no output device found to break at: {moved}")
+    return text
+
+
+BOOST_OUTPUTS = ("gbp", "gbn")
+
+
+def boost_broken_ota(subcircuits):
+    """halsh_ota with each cascode's gate moved from the boost output GBx to GBx_GATE."""
+    moved = dict.fromkeys(BOOST_OUTPUTS, 0)
+
+    def rewire(tokens):
+        gate = tokens[2]
+        if gate in moved and netlist.element_nodes(tokens)[1] == "sg13_lv_nmos" and gate not in (tokens[1], tokens[3]):
+            moved[gate] += 1
+            return tokens[:2] + [f"{gate}_gate"] + tokens[3:]
+        return None
+
+    text = rewired_ota(subcircuits, "halsh_ota_boost", rewire)
+    if min(moved.values()) < 1:
+        raise netlist.NetlistError(f"no cascode gate found on the boost outputs: {moved}")
+    return text
+
+
+def broken_core(subcircuits, ota="halsh_ota_break", extra_nets=("outp_drive", "outn_drive")):
+    """halsh_core calling a rewired OTA; its extra nets stay internal to the core."""
     cell = subcircuits["halsh_core"]
     lines = [".subckt halsh_core " + " ".join(cell.ports)]
     for tokens in cell.lines:
         tokens = list(tokens)
         if tokens[0].startswith("x") and netlist.element_nodes(tokens)[1] == "halsh_ota":
-            tokens = tokens[:-1] + ["outp_drive", "outn_drive", "halsh_ota_break"]
+            tokens = tokens[:-1] + list(extra_nets) + [ota]
         lines.append(" ".join(tokens))
     lines.append(".ends halsh_core")
     return "\n".join(lines)
@@ -165,7 +208,7 @@ iprobep 0 outp dc 0 ac {ip} {ip_phase}
 iproben 0 outn dc 0 ac {in_} {in_phase}
 """
 
-AC_DECK = """* halsh hold loop, {mode} {injection} injection
+AC_DECK = """* halsh {title}, {injection} injection
 {common}
 {ties}
 {levels}
@@ -174,38 +217,51 @@ AC_DECK = """* halsh hold loop, {mode} {injection} injection
 set num_threads=1
 ac dec {points} {start} {stop}
 rusage time
-write {name}.raw v(xdut.xcore.outp_drive) v(xdut.xcore.outn_drive) v(outp) v(outn) v(xdut.xcore.sump) v(xdut.xcore.sumn) i(vprobep) i(vproben)
+write {name}.raw {saved}
 .endc
 .end
 """
 
+LOOP_SAVED = ("v(xdut.xcore.outp_drive) v(xdut.xcore.outn_drive) v(outp) v(outn) v(xdut.xcore.sump) "
+              "v(xdut.xcore.sumn) i(vprobep) i(vproben)")
 
-def loop_runs(folder, voltages, points=20, start=10, stop=1e9):
-    """Differential and common-mode loop gains at the hold operating point, by double injection."""
+
+def injection_run(folder, name, title, injection, common, tie_text, probes, saved, points, start, stop):
+    """One .ac run of a double-injection pair; returns its plot."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(AC_DECK.format(title=title, injection=injection, common=common, ties=tie_text,
+                                   levels=hold_levels(), probes=probes, points=points, start=start, stop=stop,
+                                   name=name, saved=saved))
+    ngspice.run(deck, folder)
+    return read_single(folder / f"{name}.raw")
+
+
+def loop_runs(folder, voltages, points=20, start=10, stop=1e9, modes=("differential", "common"), tag="loop",
+              offset=0.0):
+    """Hold and common-mode loop gains at a hold operating point, by double injection.
+
+    offset must be the input offset that the operating point was taken with.
+    """
     subcircuits = cells()
     break_file = folder / "core_break.spice"
     break_file.write_text(broken_ota(subcircuits) + "\n" + broken_core(subcircuits) + "\n")
     broken = netlist.parse(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), break_file.read_text(),
                            (ROOT / "spice" / "halsh_top.spice").read_text())
-    common = common_text(folder, core_include=f".include {break_file}")
+    common = common_text(folder, core_include=f".include {break_file}", offset=offset)
     tie_text = ties(voltages, broken, skip=("xdut.xcore.outp_drive", "xdut.xcore.outn_drive"))
 
     results = {}
-    for mode, sign in (("differential", 180), ("common", 0)):
+    for mode in modes:
+        sign = 180 if mode == "differential" else 0
+        weight = -1.0 if mode == "differential" else 1.0
         ratios = {}
         for injection in ("voltage", "current"):
             on_v = 1 if injection == "voltage" else 0
             on_i = 1 - on_v
             probes = PROBES.format(vp=on_v, vp_phase=0, vn=on_v, vn_phase=sign,
                                    ip=on_i, ip_phase=0, in_=on_i, in_phase=sign)
-            name = f"loop_{mode}_{injection}"
-            deck = folder / f"{name}.sp"
-            deck.write_text(AC_DECK.format(mode=mode, injection=injection, common=common, ties=tie_text,
-                                           levels=hold_levels(), probes=probes, points=points, start=start,
-                                           stop=stop, name=name))
-            ngspice.run(deck, folder)
-            plot = read_single(folder / f"{name}.raw")
-            weight = -1.0 if mode == "differential" else 1.0
+            plot = injection_run(folder, f"{tag}_{mode}_{injection}", f"hold loop, {mode}", injection, common,
+                                 tie_text, probes, LOOP_SAVED, points, start, stop)
 
             def combine(p_name, n_name):
                 return plot[p_name] + weight * plot[n_name]
@@ -220,7 +276,44 @@ def loop_runs(folder, voltages, points=20, start=10, stop=1e9):
                     results["beta"] = combine("v(xdut.xcore.sump)", "v(xdut.xcore.sumn)") / load
             else:
                 # the two injected currents add to 2 in either mode
-                injected = 2.0
-                ratios["current"] = -through / (through + injected)
+                ratios["current"] = -through / (through + 2.0)
         results[mode] = (ratios["frequency"], double_injection(ratios["voltage"], ratios["current"]))
+    return results
+
+
+BOOST_PROBES = """* boost loop probe: series source from the boost output to the cascode gate, current into the gate
+vboost {drive} {gate} dc 0 ac {v}
+iboost 0 {gate} dc 0 ac {i}
+"""
+
+
+def boost_runs(folder, voltages, points=20, start=10, stop=1e9):
+    """Loop gain of each gain-boost loop, broken at its cascode gate, at the hold operating point."""
+    subcircuits = cells()
+    break_file = folder / "core_boost_break.spice"
+    break_file.write_text(boost_broken_ota(subcircuits) + "\n"
+                          + broken_core(subcircuits, "halsh_ota_boost", ()) + "\n")
+    broken = netlist.parse(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), break_file.read_text(),
+                           (ROOT / "spice" / "halsh_top.spice").read_text())
+    common = common_text(folder, core_include=f".include {break_file}")
+    prefix = "xdut.xcore.xota"
+    gates = [f"{prefix}.{output}_gate" for output in BOOST_OUTPUTS]
+    tie_text = ties(voltages, broken, skip=gates)
+
+    results = {}
+    for output in BOOST_OUTPUTS:
+        drive, gate = f"{prefix}.{output}", f"{prefix}.{output}_gate"
+        ratios = {}
+        for injection in ("voltage", "current"):
+            on_v = 1 if injection == "voltage" else 0
+            probes = BOOST_PROBES.format(drive=drive, gate=gate, v=on_v, i=1 - on_v)
+            plot = injection_run(folder, f"boost_{output}_{injection}", f"boost loop {output}", injection, common,
+                                 tie_text, probes, f"v({drive}) v({gate}) i(vboost)", points, start, stop)
+            if injection == "voltage":
+                ratios["voltage"] = -plot[f"v({drive})"] / plot[f"v({gate})"]
+                ratios["frequency"] = np.real(plot["frequency"])
+            else:
+                through = plot["i(vboost)"]
+                ratios["current"] = -through / (through + 1.0)
+        results[output] = (ratios["frequency"], double_injection(ratios["voltage"], ratios["current"]))
     return results

@@ -80,3 +80,53 @@ def hold_noise(frequency, density, corner, fit_top=None):
     if band < 0.0:
         raise ValueError("the leakage term exceeds the integrated spectrum")
     return math.sqrt(band + low), math.sqrt(low)
+
+
+def device_totals(names):
+    """The per-device output noise vectors among a .noise plot's names.
+
+    ngspice writes onoise_DEVICE for each device's total and onoise_DEVICE_SOURCE for each of
+    its noise sources, so a device total is a name that others extend and that extends none.
+    """
+    vectors = list(dict.fromkeys(name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"))
+    known = set(vectors)
+    parent = {}
+    for name in vectors:
+        cuts = [index for index, char in enumerate(name) if char == "_"]
+        parent[name] = next((name[:index] for index in reversed(cuts) if name[:index] in known), None)
+    parents = {value for value in parent.values() if value is not None}
+    return [name for name in vectors if name in parents and parent[name] is None]
+
+
+def device_label(name):
+    """Instance path of a device noise vector, without the bench's top instance and the model.
+
+    A device of the bench itself has no path (onoise_rclk gives rclk).
+    """
+    parts = name[len("onoise_"):].split(".")
+    if len(parts) == 1 and parts[0]:
+        return parts[0]
+    if len(parts) < 3:
+        raise ValueError(f"noise vector {name!r} has no instance path")
+    return ".".join(part for part in parts[1:-1] if part != "xdut")
+
+
+def contributors(frequency, spectra, lowest, count=5):
+    """The largest devices by rms output noise from lowest to the top of the spectrum.
+
+    spectra maps each device's noise vector name to its density in V/rtHz.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    band = frequency >= lowest
+    if np.count_nonzero(band) < 2:
+        raise ValueError("fewer than two points above the lowest frequency")
+    if not spectra:
+        raise ValueError("no device noise vectors")
+    totals = []
+    for name, density in spectra.items():
+        density = np.asarray(density, dtype=float)
+        if density.shape != frequency.shape or not np.all(np.isfinite(density)):
+            raise ValueError(f"noise vector {name} does not match the frequency vector")
+        totals.append((device_label(name), math.sqrt(np.trapezoid(density[band] ** 2, frequency[band]))))
+    totals.sort(key=lambda item: item[1], reverse=True)
+    return totals[:count]

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Run each block's shortest testbench at the crossings and write doc/crossings.md"""
+import concurrent.futures
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "benches/blocks/crossings.toml"
+OUT = ROOT / "build" / "crossings"
+REPORT = ROOT / "doc" / "crossings.md"
+WORKERS = 4
+
+CROSSINGS = [
+    ("fast_hot_low", "ff, 1.08 V, 85 °C, bcs"),
+    ("slow_bcs_cold", "ss, 1.08 V, -20 °C, bcs"),
+    ("slow_bcs_hot", "ss, 1.08 V, 85 °C, bcs"),
+    ("fast_wcs_cold", "ff, 1.32 V, -20 °C, wcs"),
+    ("fast_wcs_hot", "ff, 1.32 V, 85 °C, wcs"),
+]
+
+# block, its shortest testbench, and the figures shown in the tables
+BENCHES = [
+    ("halsh_bias", "bias_startup", ["time_us", "sink_settle_us", "unit_settle_us", "idd_end_ua"]),
+    ("halsh_ota", "ota_ac", ["gain_db", "gain_hi_db", "gain_lo_db", "pm_hold_deg", "pm_cm_deg", "gm1_us"]),
+    ("halsh_clkgen", "clkgen_timing", ["ph1_after_clk_ns", "ph1a_lead_ns", "ph2_after_ph1_ns", "ph2_nonoverlap_ns"]),
+    ("halsh_switches", "switches_ron", ["boot_p_max_ohm", "boot_spread_pct", "hold_max_ohm", "short_vcm_ohm",
+                                        "mux_cm_max_ohm"]),
+    ("halsh_caps", "caps_ac", ["cs_p_pf", "cs_n_pf", "cout_pf"]),
+    ("halsh_trimdac", "trimdac_dc", ["step_mv", "iunit_na"]),
+]
+
+FIGURES = re.compile(r"^(\S+) (\S+)(?: \S+)?: (.*)$")
+ROW = re.compile(r"^row (\S+), (.*)$")
+
+
+def run(bench, corner):
+    """One signoff sim run; returns its command, exit code, figures, row lines and output tail."""
+    folder = OUT / f"{bench}_{corner}"
+    subprocess.run(["rm", "-rf", str(folder)], check=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder.relative_to(ROOT))]
+    print(f"running {' '.join(command)}", flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    figures, rows = {}, []
+    for line in result.stdout.splitlines():
+        match = FIGURES.match(line)
+        if match and match.group(1) == bench and "=" in match.group(3):
+            for pair in match.group(3).split(", "):
+                name, _, value = pair.partition("=")
+                figures[name] = value
+        elif ROW.match(line):
+            rows.append(line)
+    tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+    return " ".join(command), result.returncode, figures, rows, tail
+
+
+def main():
+    jobs = [(block, bench, shown, corner, about) for block, bench, shown in BENCHES for corner, about in CROSSINGS]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda job: run(job[1], job[3]), jobs))
+
+    lines = ["# Crossings", "",
+             "Each block's shortest testbench was run once at the crossings that the operating ranges allow beyond "
+             "the four sign-off corners. The runs are outside CI: `make crossings` (tools/crossings.py) runs "
+             f"`signoff sim {CONFIG} BENCH --corner CROSSING` for each and writes this page. Blocks are simulated "
+             "from their schematics. Rows named x_* are the project's own block rows in that configuration, taken "
+             "from the plan's timing targets and budgets; signoff sim judges them.", "",
+             "| Crossing | Process, supply, temperature, passives |", "|---|---|"]
+    lines += [f"| {corner} | {about} |" for corner, about in CROSSINGS]
+    failures = []
+    for index, (block, bench, shown) in enumerate(BENCHES):
+        lines += ["", f"## {block} ({bench})", "", "| Crossing | " + " | ".join(shown) + " |",
+                  "|---|" + "---|" * len(shown)]
+        for offset, (corner, _) in enumerate(CROSSINGS):
+            command, code, figures, rows, tail = results[index * len(CROSSINGS) + offset]
+            lines.append(f"| {corner} | " + " | ".join(figures.get(name, "none") for name in shown) + " |")
+            unmet = [row for row in rows if ", met" not in row]
+            if code != 0 or unmet or not figures:
+                failures.append((bench, corner, command, code, unmet or tail))
+        lines += ["", f"Command: `signoff sim {CONFIG} {bench} --corner CROSSING`."]
+    lines += ["", "## Failures", ""]
+    if failures:
+        for bench, corner, command, code, detail in failures:
+            lines.append(f"- {bench} at {corner} (exit {code}), from `{command}`:")
+            lines += [f"  - {text}" for text in detail]
+    else:
+        lines.append("None: every run exited 0, printed its figures and met its rows.")
+    REPORT.write_text("\n".join(lines) + "\n")
+    print(f"wrote {REPORT.relative_to(ROOT)}: {len(jobs)} runs, {len(failures)} with a failure")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
