@@ -103,13 +103,4 @@ XSBN2P BOTBN PH1B VCM VDD sg13_lv_pmos w=2u l=0.3u
 XSBN3 SENSEBN PH2 CMFB VSS sg13_lv_nmos w=1u l=0.5u
 XSBN4 SENSEBN PH1 VBN VSS sg13_lv_nmos w=1u l=0.5u
 
-* wire loads
-XWIP INP VSS cparasitic c=30f
-XWIN INN VSS cparasitic c=30f
-XWFP FOLDP VSS cparasitic c=20f
-XWFN FOLDN VSS cparasitic c=20f
-XWOP OUTP VSS cparasitic c=30f
-XWON OUTN VSS cparasitic c=30f
-XWCM CMFB VSS cparasitic c=10f
-
 .ends halsh_ota

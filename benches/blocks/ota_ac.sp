@@ -5,17 +5,20 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 vcmi vcmi 0 {vdd/4}
 
-* bias stand-in from the reference units
+* bias stand-in
+* The bias block's output devices are copied here and fed from ideal 2.5 uA sources, because this
+* bench also runs under the OTA's own configuration, which judges its rows on extracted netlists
+* only and fails any row whose bench instantiates a block that is never drawn (halsh_bias,
+* halsh_trimdac). The whole-circuit benches use the real bias block and trim DAC. Keep the two
+* cascode diodes equal to XMBNC and XMBPC of the bias block.
 ibn 0 vbn 2.5u
 xbn vbn vbn 0 0 sg13_lv_nmos w=5u l=2u
 ibp vbp 0 2.5u
 xbp vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u
 ibnc 0 vbnc 2.5u
-xbnc vbnc vbnc nsrc 0 sg13_lv_nmos w=5u l=0.5u
-vnsrc nsrc 0 0.16
+xbnc vbnc vbnc 0 0 sg13_lv_nmos w=0.5u l=0.7u
 ibpc vbpc 0 2.5u
-xbpc vbpc vbpc psrc vdd sg13_lv_pmos w=10u l=0.5u
-vpsrc vdd psrc 0.16
+xbpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.7u l=0.5u
 
 * phases held in hold
 vph1 ph1 0 0
@@ -42,7 +45,7 @@ csig_p sigp 0 0.1p
 csig_n sign 0 0.1p
 cl_p outp 0 2p
 cl_n outn 0 2p
-cl_d outp outn 1p
+cl_d outp outn 2p
 
 * loop break at the inputs
 vtn inn_x sump dc 0 ac 0.5
@@ -70,6 +73,12 @@ ccmgnd x1.cmfb 0 1e-21
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd/4} v(sumn)={vdd/4} v(sigp)={vdd/2} v(sign)={vdd/2}
 .nodeset v(foldp)=0.17 v(foldn)=0.17 v(x1.gbp)={0.3+vdd/5} v(x1.gbn)={0.3+vdd/5} v(x1.cmfb)={vdd/4}
 
+* folding nodes, held at AC ground for the input pair's transconductance
+vfgp foldp fgp 0
+vfgn foldn fgn 0
+cfgp fgp 0 1e-21
+cfgn fgn 0 1e-21
+
 * common-mode test current
 icmp 0 outp dc 0 ac 0
 icmn 0 outn dc 0 ac 0
@@ -79,16 +88,10 @@ set num_threads=1
 
 * operating point at the output common mode
 op
-let gm1 = @n.x1.xinp.nsg13_lv_pmos[gm]*1e6
-let gm_sink = (@n.x1.xsfp.nsg13_lv_nmos[gm] + @n.x1.xscp.nsg13_lv_nmos[gm])*1e6
-let gm_load = @n.x1.xlp.nsg13_lv_pmos[gm]*1e6
 let idd_ota = i(vddota)*1e6
 let fold_v = v(foldp)
 let cmfb_v = v(x1.cmfb)
 let out_cm = 0.5*(v(outp) + v(outn))
-echo "gm1_us = $&gm1"
-echo "gm_sink_us = $&gm_sink"
-echo "gm_load_us = $&gm_load"
 echo "idd_ota_ua = $&idd_ota"
 echo "fold_v = $&fold_v"
 echo "cmfb_v = $&cmfb_v"
@@ -165,5 +168,15 @@ ac dec 5 1 10
 let alo = abs((v(outp)[0] - v(outn)[0])/(v(inp)[0] - v(inn)[0]))
 let gain_lo_db = db(alo)
 echo "gain_lo_db = $&gain_lo_db"
+
+* input pair transconductance
+* The folding nodes are held at AC ground, so their current is the pair's alone. The
+* extracted netlist renumbers its devices, so gm1 is not read from the device.
+alter vtarget dc = 0
+alter cfgp capacitance = 1
+alter cfgn capacitance = 1
+ac lin 1 1k 1k
+let gm1 = abs((i(vfgn) - i(vfgp))/(v(inp) - v(inn)))*1e6
+echo "gm1_us = $&gm1"
 .endc
 .end

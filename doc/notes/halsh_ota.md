@@ -38,24 +38,26 @@ The sinks are 85 um wide (42.5 uA nominal) rather than 80 um, because the sinks 
 | REF branch | PMOS 20u/1u, NMOS 5u/0.5u, NMOS 5u/2u | 2.5 uA |
 | CMFB | 4 x cap_cmim 14 x 14 um (300 fF), TG switches NMOS 1u/0.5u with PMOS 2u/0.3u, NMOS 1u/0.5u on the CMFB side | |
 
-Every mirror device uses fingers of the reference unit width (10 um PMOS, 5 um NMOS). Wire loads are 30 fF on INP, INN, OUTP and OUTN, 20 fF on FOLDP and FOLDN, 10 fF on CMFB.
+Every mirror device uses fingers of the reference unit width (10 um PMOS, 5 um NMOS). The schematic carries no estimated wire loads, because the extracted layout supplies them.
 
 The bias block sees about 400 um2 of l = 1 um PMOS gate on VBP, 80 um2 on VBPC, 110 um2 of l = 2 um NMOS gate on VBN (plus the CMFB refresh charge each half period), and one unit gate on VBNC.
 
 ## Results
 
-The testbenches are in benches/blocks. They use a stand-in bias: VBN and VBP from the diode-connected reference units at 2.5 uA, VBNC and VBPC from a diode-connected cascode unit at 2.5 uA standing on an ideal 0.16 V (below VDD for the PMOS), and 1 uA into each folding node for the trim DAC at mid code. The hold network is 2.52 pF per side, 0.2 pF on each summing node, 1 kOhm hold switches, 2 pF per side and 1 pF differential.
+The testbenches are in benches/blocks, and each feeds 1 uA into each folding node for the trim DAC at mid code. The hold network is 2.52 pF per side, 0.2 pF on each summing node, 1 kOhm hold switches and 2 pF per side.
+
+ota_ac copies the bias block's output devices and feeds each from an ideal 2.5 uA: VBN and VBP from the reference units, VBNC from an NMOS diode 0.5u/0.7u and VBPC from a PMOS diode 0.7u/0.5u. Its output capacitor is 2 pF differential, and its figures below come from `signoff sim signoff/halsh_ota.toml ota_ac --corner CORNER --schematic`. The bias block itself is left out because the OTA's own configuration judges its rows on extracted netlists, and a row whose bench holds a block that is never drawn fails there. ota_fold, ota_start and ota_tran still stand VBNC and VBPC on an ideal 0.16 V from a cascode unit at 2.5 uA, use 1 pF differential, and were run while the schematic still carried wire loads.
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gm1 (uS) | ota_ac | 447 | 501 | 396 |
-| DC gain at VCM (dB) | ota_ac | 72.7 | 73.0 | 71.5 |
-| DC gain at VCM +- 0.25 V a side (dB) | ota_ac | 70.6 | 69.2 | 69.9 |
-| Hold loop phase margin (deg) | ota_ac | 85.2 | 85.8 | 85.1 |
-| Hold loop crossover (MHz) | ota_ac | 12.1 | 13.6 | 10.8 |
-| Common-mode loop phase margin (deg) | ota_ac | 85.5 | 78.4 | 88.0 |
-| Common-mode loop crossover (MHz) | ota_ac | 8.8 | 10.4 | 6.9 |
-| Input capacitance per side (fF) | ota_ac | 277 | 283 | 270 |
+| gm1 (uS) | ota_ac | 448 | 501 | 396 |
+| DC gain at VCM (dB) | ota_ac | 71.8 | 72.0 | 70.8 |
+| DC gain at VCM +- 0.25 V a side (dB) | ota_ac | 69.7 | 68.8 | 69.2 |
+| Hold loop phase margin (deg) | ota_ac | 86.4 | 86.8 | 86.3 |
+| Hold loop crossover (MHz) | ota_ac | 8.8 | 9.8 | 7.8 |
+| Common-mode loop phase margin (deg) | ota_ac | 85.6 | 78.5 | 88.1 |
+| Common-mode loop crossover (MHz) | ota_ac | 8.8 | 10.5 | 6.9 |
+| Input capacitance per side (fF) | ota_ac | 246 | 249 | 243 |
 | Folding node pole (MHz) | ota_fold | 317 | 335 | 292 |
 | Settling to 0.5 mV, 0 to +-0.5 V differential (ns) | ota_tran | 105 | 87 | 116 |
 | Held output for +-0.5 V input (V) | ota_tran | 0.49984 | 0.49984 | 0.49982 |
@@ -64,7 +66,7 @@ The testbenches are in benches/blocks. They use a stand-in bias: VBN and VBP fro
 | Common mode within 10 mV, wrong charge forced for 100 ns (us) | ota_start | 3.99 | 3.99 | 3.99 |
 | Supply current (uA) | ota_tran | 96.1 | 94.0 | 97.7 |
 
-Phase margins come from Middlebrook double injection at the OTA inputs (hold loop) and from the output common-mode impedance with the CMFB node grounded at AC and not grounded (common-mode loop). The common-mode loop is measured in the hold configuration with pair B on the outputs. Moving 0.5 uA from FOLDN to FOLDP shifted the held output by +2.66 mV at tt, which gives beta times gm1 of 376 uS (beta about 0.84).
+gm1 is the differential current into the folding nodes, held at AC ground at 1 kHz, over the differential input, so it reads the same on the extracted netlist, whose devices are renumbered. Phase margins come from Middlebrook double injection at the OTA inputs (hold loop) and from the output common-mode impedance with the CMFB node grounded at AC and not grounded (common-mode loop). The common-mode loop is measured in the hold configuration with pair B on the outputs. Moving 0.5 uA from FOLDN to FOLDP shifted the held output by +2.66 mV at tt, which gives beta times gm1 of 376 uS (beta about 0.84).
 
 ## Design failures met
 
@@ -77,3 +79,51 @@ With 80 um sinks and 25 uA steered, the output common mode sat 8.6 mV low at fas
 The folding node pole fell to 195 MHz at slow_cold once the trim DAC current was included, because the boost amplifier output left the cascode gate floating at high frequency. A 96 fF capacitor on each boost output moved the pole to 292 MHz or more.
 
 The operating point of ota_ac did not converge at slow_cold with the 1e15 H ties. Nodesets on the outputs, summing nodes, folding nodes, boost outputs and CMFB fixed it.
+
+## Layout
+
+The cell is drawn by layout/halsh_ota.tcl, which `make layout LAYOUT_CELLS=halsh_ota` runs in Magic. Every transistor is drawn by the kit's generator as its schematic number of fingers, each of the schematic's finger width. Devices that are interleaved share one generated diffusion, in which every finger has its own gate contact on top. Each generated diffusion has its own guard ring, so every NMOS sits inside a substrate tie (LU.b) and every NWell has its tap. A Metal1 rail under each row joins the rings and is tied to VDD or VSS at both ends. Metal2 stubs take every source and drain down, and every gate up, to one Metal3 track per net in the channel between rows. Metal4 spines join the tracks of a net across channels, and the spines of each P and N pair are mirrored about the cell's axis. The capacitor plates come down through TopVia1 and Via4 to Metal2 stubs of their own.
+
+The rows are placed from the top down, each symmetric about the axis:
+
+| Row or group | Contents |
+|---|---|
+| PMOS, l = 1 um | one 40-finger diffusion under VBP: XBLP, XBTP, XLP and XLN as LP LN LN LP, four two-finger units of XTAIL, XREFT in the centre, then the mirror image |
+| PMOS, l = 0.5 um | XBAP and XBRP interleaved at the left end, XCPP and XCPN as A B around the input pair and B A after it, the input pair, XBAN and XBRN at the right end |
+| Input pair | XINP and XINN as ABBAABBA in units of two fingers on a shared tail, with one dummy at each end tied to TAIL on every terminal but the body |
+| NMOS, l = 0.5 um | XCNP and XCNN mirrored, XREFC and XREFS in the centre |
+| Sink row A | XSFP, XSFN and four fingers each of XSCP and XSCN, nine fingers a side with a drain at each edge and a dummy shorted to that drain |
+| Sink row B | eight fingers each of XSCP and XSCN as ABBAABBA between dummies tied to VSS, the boost mirrors XBDP/XBMP and XBDN/XBMN at its ends |
+| CMFB NMOS | the sixteen NMOS switches as eight two-finger devices, pair A outside and pair B inside, mirrored |
+| CMFB PMOS | the eight PMOS switches as four two-finger devices, mirrored |
+| Capacitors | XCAP, XCBP, XCBN and XCAN in the bottom row, XBCP and XBCN beside the CMFB NMOS row |
+
+In row A the two sides have centroids 0.06 finger either side of the row's centre, and the fixed sinks (VBN, fingers 5 to 14 of 18) 0.1 finger either side. The cell is 63.8 um by 127.2 um, 8114 um2 (halsh_ota.area_um2 from `signoff run signoff/halsh_ota.toml`).
+
+### Extracted results
+
+`signoff run signoff/halsh_ota.toml` passes drc, lvs, pex and its three rows at every corner. The figures below come from `signoff sim signoff/halsh_ota.toml ota_ac --corner CORNER`, on the extracted netlist with capacitance only (724 fF of wiring in all, halsh_ota.wiring_fF).
+
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| DC gain, upper swing edge (dB), at least 60 | 69.7 | 68.8 | 61.7 | 69.3 |
+| DC gain, lower swing edge (dB), at least 60 | 69.7 | 68.8 | 61.7 | 69.3 |
+| Hold loop phase margin (deg), at least 55 | 86.2 | 86.6 | 86.5 | 86.0 |
+| Hold loop crossover (MHz) | 8.8 | 9.8 | 7.5 | 7.8 |
+| Common-mode loop phase margin (deg) | 85.7 | 78.7 | 82.2 | 88.3 |
+| gm1 (uS) | 448 | 501 | 384 | 396 |
+| Supply current (uA) | 95.8 | 93.5 | 95.7 | 97.6 |
+
+The same deck with the bias block and the trim DAC at code 16 in place of the stand-ins, run on the extracted OTA under a temporary configuration that lists both blocks as schematics, gave 70.6, 70.7, 61.3 and 70.1 dB at the swing edges and 86.2, 86.8, 86.5 and 85.8 deg. Its supply current follows the bias core, from 66.6 uA at slow_cold to 127.9 uA at fast_hot.
+
+The extracted wiring loads the two halves unequally by up to 12 %: FOLDP 78.5 fF and FOLDN 69.8 fF, OUTP 47.1 fF and OUTN 45.9 fF, INP 16.1 fF and INN 13.9 fF. The difference comes from the order of the tracks within each channel, where one net of a pair always lies above the other.
+
+Mismatch was not simulated, and the other OTA testbenches (ota_fold, ota_start, ota_tran) were not run on the extracted netlist. Antenna and density rules were not checked.
+
+### Design failures met while drawing
+
+- With gate contacts on top only, the generator put the guard ring 0.25 um from the gate on the other side, and the KLayout deck reported pSD.i and pSD.j at every finger. The ring is now moved out by 0.1 um (set_y_to_guard 0.32).
+- The dummies of sink row A first had their gates on VSS, and LVS kept them as two extra NMOS on FOLDP and FOLDN. LVS drops a dummy only when every terminal is on one net, so their gates are now tied to the drain they are shorted to.
+- At a track pitch of 0.6 um a VSS stub from sink row B ended 0.2 um from a PH1 stub of the switch row below (M2.b). Stubs now end at the track's edge, and the script reports any two stubs of different nets that come closer than 0.21 um, which fails `make layout`.
+- Two port labels landed on a Via3 at the end of their track. Labels are now placed on the bare Metal3 at the track's left end.
+- With the bias block's cascode diodes at NMOS 1u/0.7u and PMOS 1u/0.5u, the folding nodes sat at 0.09 to 0.14 V, and the gain at the swing edges was 59.7 dB at slow_hot. The present diodes (NMOS 0.5u/0.7u, PMOS 0.7u/0.5u) hold the folding nodes at 0.13 to 0.18 V and give 61.3 dB.
