@@ -33,10 +33,11 @@ def main():
     ngspice.write_spiceinit(folder)
     temp = float(os.environ["SIGNOFF_TEMP"])
 
-    # feedback factor from the loop's own operating point, at 1 kHz
+    # feedback factor from the loop's own operating point, at 10 kHz
+    # Below a few kHz the leakage of the floating summing nodes pulls it down at 85 C.
     voltages = holdpoint.snapshot(folder)
     results = holdpoint.loop_runs(folder, voltages, points=5, start=1e3, stop=1e4)
-    beta = float(np.real(results["beta"][0]))
+    beta = float(np.real(results["beta"][-1]))
     sampling = holdpoint.sampling_capacitance(holdpoint.cells(), os.environ.get("SIGNOFF_CAP"))
 
     # output noise of the hold phase

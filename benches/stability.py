@@ -8,14 +8,22 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from halsh import holdpoint, ngspice  # noqa: E402
-from halsh.loopgain import phase_margin  # noqa: E402
+from halsh.loopgain import capacitive_dc_gain, phase_margin  # noqa: E402
 
 # one side's swing edge, a quarter of the 1 Vpp differential input
 EDGE = 0.25
 
+# Take the feedback factor well above the leakage corner of the floating summing nodes.
+CAPACITIVE_FROM = 1e4
+
 
 def decibels(loop):
     return 20 * math.log10(abs(loop[0]))
+
+
+def hold_dc_db(results):
+    frequency, loop = results["differential"]
+    return 20 * math.log10(capacitive_dc_gain(frequency, loop, results["beta"], CAPACITIVE_FROM))
 
 
 def main():
@@ -32,7 +40,9 @@ def main():
               file=sys.stderr)
         print(f"pm_{prefix}_deg = {margin:.6g}")
         print(f"ugf_{prefix}_mhz = {crossover / 1e6:.6g}")
-        print(f"dc_{prefix}_db = {decibels(loop):.6g}")
+        if mode == "common":
+            print(f"dc_{prefix}_db = {decibels(loop):.6g}")
+    print(f"dc_hold_db = {hold_dc_db(results):.6g}")
 
     # gain-boost loops, each broken at its cascode gate
     margins = []
@@ -48,10 +58,9 @@ def main():
     edges = []
     for sign, name in ((1, "upper"), (-1, "lower")):
         edge_voltages = holdpoint.snapshot(folder, offset=sign * EDGE, name=f"holdpoint_{name}")
-        frequency, loop = holdpoint.loop_runs(folder, edge_voltages, points=2, start=1, stop=10,
-                                              modes=("differential",), tag=f"edge_{name}",
-                                              offset=sign * EDGE)["differential"]
-        edges.append(decibels(loop))
+        edge_results = holdpoint.loop_runs(folder, edge_voltages, points=2, start=1, stop=2 * CAPACITIVE_FROM,
+                                           modes=("differential",), tag=f"edge_{name}", offset=sign * EDGE)
+        edges.append(hold_dc_db(edge_results))
         print(f"dc_edge_{name}_db = {edges[-1]:.6g}")
     print(f"dc_edge_db = {min(edges):.6g}")
 

@@ -87,14 +87,14 @@ part is not built yet, the case stands on the pending list (signoff/pending).
    * - Q1
      - Linearity is worst slow and hot at the low supply, a corner the first sign-off did not hold.
        The folding nodes sat at 0.25 V, so at the lower swing edge (OUTN = 0.29 V) the boosted NMOS
-       cascode had 44 mV across it, and the PMOS cascode had 82 mV at the upper edge. The hold
-       loop's DC gain at the swing edges fell to 30.5 dB at slow_hot, against 65 dB at mid-scale,
-       and SFDR read 81.8 dB there.
+       cascode had 44 mV across it, and the PMOS cascode had 82 mV at the upper edge. At slow_hot
+       the hold loop's DC gain at the swing edges was 51.7 dB against 69.1 dB at mid-scale, and
+       SFDR read 81.8 dB.
      - Hides a failure of sfdr and gain_error
      - Corner slow_hot in the lock. The cascode bias was rebalanced in halsh_bias (VBNC diode
        0.25/0.7 to 0.5/0.7, VBPC diode 0.5/0.5 to 0.7/0.5), which puts the folding nodes at 0.18 V
-       and LOADP at 0.90 V at slow_hot. The edge gain is then 40.7 dB at slow_hot and 53.0 dB at
-       slow_cold, SFDR 91.2 dB and gain error 0.055 % at slow_hot (schematic core,
+       and LOADP at 0.90 V at slow_hot. The edge gain is then 59.3 dB at slow_hot (68.7 dB at tt),
+       SFDR 91.2 dB and gain error 0.055 % instead of 0.067 % at slow_hot (schematic core,
        ``signoff sim signoff/halsh.toml stability|sfdr|gain --corner slow_hot``).
      - The stability bench prints dc_edge_db (the worse of dc_edge_upper_db and dc_edge_lower_db)
        at every corner; every row is held at slow_hot in ``signoff run signoff/halsh.toml``.

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from halsh.loopgain import LoopGainError, double_injection, phase_margin
+from halsh.loopgain import LoopGainError, capacitive_dc_gain, double_injection, phase_margin
 
 FREQUENCY = np.logspace(0, 10, 2001)
 
@@ -44,3 +44,21 @@ def test_no_crossing_fails():
         phase_margin(FREQUENCY, np.full(FREQUENCY.size, 10.0 + 0j))
     with pytest.raises(LoopGainError):
         phase_margin(FREQUENCY, np.full(FREQUENCY.size, 0.5 + 0j))
+
+
+def test_capacitive_dc_gain_sees_through_leakage():
+    # amplifier 3000 with a pole at 2 kHz, capacitive feedback 0.8 leaking away below 50 Hz
+    s = 1j * FREQUENCY
+    amplifier = 3000.0 / (1 + s / 2e3)
+    beta = 0.8 * (s / 50.0) / (1 + s / 50.0)
+    gain = capacitive_dc_gain(FREQUENCY, amplifier * beta, beta, 1e4)
+    assert gain == pytest.approx(2400.0, rel=1e-3)
+    assert abs(amplifier[0] * beta[0]) < 0.1 * gain
+
+
+def test_capacitive_dc_gain_refuses_a_bad_sweep():
+    loop = two_pole(1e4, 100.0, 1e6)
+    with pytest.raises(LoopGainError):
+        capacitive_dc_gain(FREQUENCY, loop, np.ones_like(loop), 1e12)
+    with pytest.raises(LoopGainError):
+        capacitive_dc_gain(FREQUENCY[:5], loop, np.ones_like(loop), 1e4)

@@ -40,3 +40,24 @@ def phase_margin(frequency, loop_gain):
     log_f = np.log10(frequency[index - 1]) + fraction * (np.log10(frequency[index]) - np.log10(frequency[index - 1]))
     crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     return 10.0 ** log_f, 180.0 + np.degrees(crossing_phase)
+
+
+def capacitive_dc_gain(frequency, loop_gain, feedback, capacitive_from):
+    """Low-frequency loop gain with the feedback network's capacitive ratio, as a magnitude.
+
+    In hold the summing nodes have no DC path but leakage, so near DC the feedback factor falls
+    from its capacitive value to a ratio of leakage conductances. The amplifier's gain is taken
+    at the lowest frequency as loop gain over feedback factor there, and multiplied by the
+    feedback factor at the first frequency at or above capacitive_from.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(loop_gain, dtype=complex)
+    beta = np.asarray(feedback, dtype=complex)
+    if frequency.size < 2 or gain.shape != frequency.shape or beta.shape != frequency.shape:
+        raise LoopGainError("need matching frequency, loop-gain and feedback vectors")
+    if not (np.all(np.isfinite(gain)) and np.all(np.isfinite(beta))) or np.any(beta == 0):
+        raise LoopGainError("loop gain or feedback factor holds a value that is not finite or zero")
+    above = np.nonzero(frequency >= capacitive_from)[0]
+    if above.size == 0 or above[0] == 0:
+        raise LoopGainError("capacitive_from must lie above the lowest frequency and within the sweep")
+    return abs(gain[0] / beta[0]) * abs(beta[above[0]])

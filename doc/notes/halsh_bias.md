@@ -60,7 +60,7 @@ The testbench bias_ramp ramps the supply over 1 ms (`signoff sim benches/blocks/
 - Trim mirror gain. A plain 5:1 NMOS mirror from a 0.3 V diode into a 0.73 V drain gave 22 % extra gain, and the gain changed by ±7 % over the corners. The NMOS output conductance is about 3 % per 100 mV even at L = 8 um. The mirror is now cascoded, and its gain holds within ±1 %.
 - Unequal core branches. Without XMN1C, XMN1 at 0.8 V drain carried 23 % more than XMN2, and gm1·R moved by ±5 % with process. With the replica-biased cascode the branches agree within 1 %.
 - Cascode margins. A 1.25/0.5 diode left the sink 40 mV below saturation. Long narrow diodes tracked poorly (73 to 150 mV over the corners). The diodes became 0.25/0.7 (NMOS) and 0.5/0.5 (PMOS).
-- Swing edges at slow_hot. With the 0.25/0.7 VBNC diode, REF and so the OTA's folding nodes sat at 0.25 V at ss, 85 °C and 1.08 V. At the lower swing edge (0.29 V) the boosted NMOS cascode then had 44 mV across it, the hold loop's DC gain at the edges fell to 30.5 dB against 65 dB at mid-scale, and SFDR dropped to 81.8 dB. The VBNC diode is now 0.5/0.7 and the VBPC diode 0.7/0.5. The folding nodes sit at 0.18 V and LOADP at 0.90 V at slow_hot, which gives each cascode about 0.11 V at its swing edge. The edge gain rose to 40.7 dB at slow_hot and 53.0 dB at slow_cold, SFDR to 91.2 dB, and the gain error fell from 0.067 % to 0.055 % at slow_hot. A 1/0.7 and 1/0.5 pair went too far: the folding nodes fell to 0.09 V at slow_cold, the sinks left saturation and the mid-scale gain dropped by 5 dB. Figures from `signoff sim signoff/halsh.toml stability|sfdr|gain --corner slow_hot` on the schematic core. The sink and source margins in the results table above were read with the earlier diodes.
+- Swing edges at slow_hot. With the 0.25/0.7 VBNC diode, REF and so the OTA's folding nodes sat at 0.25 V at ss, 85 °C and 1.08 V. At the lower swing edge (0.29 V) the boosted NMOS cascode then had 44 mV across it, the hold loop's DC gain at the edges fell to 51.7 dB against 69.1 dB at mid-scale, and SFDR dropped to 81.8 dB. The VBNC diode is now 0.5/0.7 and the VBPC diode 0.7/0.5. The folding nodes sit at 0.18 V and LOADP at 0.90 V at slow_hot, which gives each cascode about 0.11 V at its swing edge. The edge gain rose to 59.3 dB at slow_hot (68.7 dB at tt, 0.5 dB below the earlier diodes), SFDR to 91.2 dB, and the gain error fell from 0.067 % to 0.055 % at slow_hot. A 1/0.7 and 1/0.5 pair went too far: the folding nodes fell to 0.09 V at slow_cold, the sinks left saturation and the gain error at slow_hot rose to 0.090 %. Figures from `signoff sim signoff/halsh.toml stability|sfdr|gain --corner slow_hot` on the schematic core. The sink and source margins in the results table above were read with the earlier diodes.
 - Start-up. With VBP held at VDD and NC at VSS for 2 us and then released, a core without XMS3 stays off at tt and slow_cold. With the start-up branch, NC passes 0.15 V within 55 ns of the release at all three corners. This check needs the core nodes on ports, so it is not one of the testbenches.
 - Divider impedance. Four 88 kohm segments settled VCMI with a 0.5 us time constant. The segments are now 44 kohm.
 
