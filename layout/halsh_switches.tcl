@@ -1,0 +1,520 @@
+# halsh switches layout
+
+units microns
+drc off
+load halsh_switches -silent
+box 0 0 0 0
+
+set devices {}
+set bands [dict create]
+set cells [dict create]
+
+# Snap to the 0.005 um grid
+proc g {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# Paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box [g $x1] [g $y1] [g $x2] [g $y2]
+    paint $layer
+}
+
+# Give the contact pitch of a finger
+proc pitch {l} {
+    return [expr {$l + 0.38}]
+}
+
+# Record one device for its row
+proc mos {row name type w l nf x gate contacts} {
+    global devices
+    if {[llength $contacts] != $nf + 1} {
+        error "device $name needs [expr {$nf + 1}] contact nets"
+    }
+    lappend devices [list $row $name $type $w $l $nf $x $gate $contacts]
+}
+
+# Pick the P or N member of a net pair, written P|N
+proc side {net which} {
+    set parts [split $net |]
+    if {[llength $parts] == 1} {
+        return $net
+    }
+    return [lindex $parts [expr {$which eq "p" ? 0 : 1}]]
+}
+
+# Place mirrored device pairs outward from the axis
+# Each entry is {name type w l nf gate contacts}, contacts as seen on the N side.
+proc mirrored {row start entries} {
+    set cursor $start
+    foreach entry $entries {
+        lassign $entry name type w l nf gate contacts
+        set span [expr {$nf * [pitch $l]}]
+        set x [expr {$cursor + $span / 2.0}]
+        set right {}
+        set left {}
+        foreach net $contacts {
+            lappend right [side $net n]
+            set left [linsert $left 0 [side $net p]]
+        }
+        mos $row ${name}n $type $w $l $nf $x [side $gate n] $right
+        mos $row ${name}p $type $w $l $nf [expr {-$x}] [side $gate p] $left
+        set cursor [expr {$cursor + $span + 0.7}]
+    }
+    return $cursor
+}
+
+# Place devices left to right, centred on the axis
+proc inline {row entries} {
+    set total -0.7
+    foreach entry $entries {
+        lassign $entry name type w l nf
+        set total [expr {$total + $nf * [pitch $l] + 0.7}]
+    }
+    set cursor [expr {-$total / 2.0}]
+    foreach entry $entries {
+        lassign $entry name type w l nf gate contacts
+        set span [expr {$nf * [pitch $l]}]
+        mos $row $name $type $w $l $nf [expr {$cursor + $span / 2.0}] $gate $contacts
+        set cursor [expr {$cursor + $span + 0.7}]
+    }
+    return $cursor
+}
+
+# Give the first free contact beside a centred device
+proc beside {nf l} {
+    return [expr {$nf * [pitch $l] / 2.0 + 0.7}]
+}
+
+# Alternate drain and source nets over the fingers
+proc fingers {nf first second} {
+    set nets {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend nets [expr {$i % 2 ? $second : $first}]
+    }
+    return $nets
+}
+
+# Draw the hold, output short and test mux rows
+mos hold ons nmos 2 0.5 2 0 PH1 {OUTP OUTN OUTP}
+mirrored hold [beside 2 0.5] [list \
+    [list hn nmos 2 0.5 5 PH2 [fingers 5 OUTP|OUTN SIGP|SIGN]] \
+    [list tcn nmos 1.5 0.5 2 ENCM [fingers 2 SIGP|SIGN VCM]] \
+    [list tpn nmos 1.5 0.5 2 ENRP [fingers 2 SIGP|SIGN REFP|REFN]] \
+    [list tnn nmos 1.5 0.5 2 ENRN [fingers 2 SIGP|SIGN REFN|REFP]]]
+
+mos holdp ops pmos 2 0.3 4 0 PH1B {OUTP OUTN OUTP OUTN OUTP}
+mirrored holdp [beside 4 0.3] [list \
+    [list hp pmos 2 0.3 10 PH2B [fingers 10 OUTP|OUTN SIGP|SIGN]] \
+    [list tcp pmos 2 0.3 3 ENCMB [fingers 3 SIGP|SIGN VCM]] \
+    [list tpp pmos 2 0.3 3 ENRPB [fingers 3 SIGP|SIGN REFP|REFN]] \
+    [list tnp pmos 2 0.3 3 ENRNB [fingers 3 SIGP|SIGN REFN|REFP]]]
+
+# Draw the bottom-plate switches and bootstrap devices
+mirrored boot 0.35 [list \
+    [list mb nmos 2 0.15 2 PH1A [fingers 2 SUMP|SUMN VCMI]] \
+    [list md nmos 2 0.15 1 PH1AB {SUMP|SUMN SUMP|SUMN}] \
+    [list ms nmos 2 0.13 4 bsp.g|bsn.g [fingers 4 SIGP|SIGN INP|INN]] \
+    [list mn3 nmos 2 0.13 1 bsp.g|bsn.g {bsp.x|bsn.x INP|INN}] \
+    [list mn8 nmos 0.5 0.13 1 bsp.g|bsn.g {bsp.p|bsn.p bsp.x|bsn.x}] \
+    [list mn9 nmos 0.5 0.13 1 ENIN {bsp.p|bsn.p bsp.x|bsn.x}] \
+    [list mn1 nmos 2 0.13 1 ENINX {bsp.x|bsn.x VSS}] \
+    [list mn7 nmos 2 0.13 2 VDD {bsp.g|bsn.g bsp.n1|bsn.n1 bsp.g|bsn.g}] \
+    [list mn10 nmos 0.5 0.13 1 ENINB {bsp.n1|bsn.n1 VSS}]]
+
+# Draw the boost-well devices, one island on Y a side over the main switch
+mirrored bootp 7.0 [list \
+    [list mp2 pmos 1 0.13 1 bsp.g|bsn.g {bsp.y|bsn.y VDD}] \
+    [list mp4 pmos 2 0.13 1 bsp.p|bsn.p {bsp.g|bsn.g bsp.y|bsn.y}]]
+
+# Draw the select inverters, decode gates and plate release
+proc gate_n {name a b c yb y} {
+    return [list \
+        [list ${name}n1 nmos 1.5 0.13 1 $a [list $yb $name.n1]] \
+        [list ${name}n2 nmos 1.5 0.13 1 $b [list $name.n1 $name.n2]] \
+        [list ${name}n3 nmos 1.5 0.13 1 $c [list $name.n2 VSS]] \
+        [list ${name}n4 nmos 1 0.13 1 $yb [list $y VSS]]]
+}
+proc gate_p {name a b c yb y} {
+    return [list \
+        [list ${name}p1 pmos 1 0.13 1 $a [list $yb VDD]] \
+        [list ${name}p2 pmos 1 0.13 1 $b [list $yb VDD]] \
+        [list ${name}p3 pmos 1 0.13 1 $c [list $yb VDD]] \
+        [list ${name}p4 pmos 2 0.13 1 $yb [list $y VDD]]]
+}
+
+set logic_n [list \
+    {msn1 nmos 0.5 0.13 1 SEL1 {S1B VSS}} \
+    {msn0 nmos 0.5 0.13 1 SEL0 {S0B VSS}}]
+set logic_n [concat $logic_n \
+    [gate_n din PH1 S1B S0B ENINB ENIN] [gate_n dcm PH1 S1B SEL0 ENCMB ENCM] \
+    [gate_n drp PH1 SEL1 S0B ENRPB ENRP] [gate_n drn PH1 SEL1 SEL0 ENRNB ENRN]]
+lappend logic_n \
+    {men1 nmos 0.5 0.5 1 ENIN {END1 VSS}} \
+    {men2 nmos 0.5 0.5 1 END1 {END2 VSS}} \
+    {men3 nmos 2 0.13 1 ENIN {ENINX N3}} \
+    {men4 nmos 2 0.13 1 END2 {N3 VSS}}
+inline logic $logic_n
+
+set logic_p [list \
+    {bsp.mp5 pmos 0.5 0.13 1 ENIN {bsp.p VDD}} \
+    {msp1 pmos 1 0.13 1 SEL1 {S1B VDD}} \
+    {msp0 pmos 1 0.13 1 SEL0 {S0B VDD}}]
+set logic_p [concat $logic_p \
+    [gate_p din PH1 S1B S0B ENINB ENIN] [gate_p dcm PH1 S1B SEL0 ENCMB ENCM] \
+    [gate_p drp PH1 SEL1 S0B ENRPB ENRP] [gate_p drn PH1 SEL1 SEL0 ENRNB ENRN]]
+lappend logic_p \
+    {mep1 pmos 1 0.5 1 ENIN {END1 VDD}} \
+    {mep2 pmos 1 0.5 1 END1 {END2 VDD}} \
+    {mep3 pmos 2 0.13 1 ENIN {ENINX VDD}} \
+    {mep4 pmos 2 0.13 1 END2 {ENINX VDD}} \
+    {bsn.mp5 pmos 0.5 0.13 1 ENIN {bsn.p VDD}}
+inline logicp $logic_p
+
+# List the rows from the bottom, with their wells
+set roworder {hold holdp boot bootp logic logicp}
+set rowwell {hold sub holdp VDD boot sub bootp Y logic sub logicp VDD}
+
+# Collect the nets of the bands above and below each row
+proc addnet {band net} {
+    global bands
+    if {![dict exists $bands $band $net]} {
+        dict set bands $band $net {}
+    }
+}
+
+foreach device $devices {
+    lassign $device row name type w l nf x gate contacts
+    addnet $row.gate $gate
+    foreach net $contacts {
+        addnet $row.sd $net
+    }
+}
+
+# Find the widest finger of a row
+proc rowwidth {row} {
+    global devices
+    set top 0
+    foreach device $devices {
+        if {[lindex $device 0] eq $row && [lindex $device 3] > $top} {
+            set top [lindex $device 3]
+        }
+    }
+    return $top
+}
+
+# Find the left and right ends of a row
+proc rowspan {row} {
+    global devices
+    set low 1e9
+    set high -1e9
+    foreach device $devices {
+        lassign $device r name type w l nf x
+        if {$r ne $row} continue
+        set half [expr {$nf * [pitch $l] / 2.0 + 0.15}]
+        set low [expr {min($low, $x - $half)}]
+        set high [expr {max($high, $x + $half)}]
+    }
+    return [list $low $high]
+}
+
+# Reserve a track for each tap net in the band below its row
+dict for {row well} $rowwell {
+    if {$well eq "sub"} {
+        addnet $row.sd VSS
+    } elseif {$well eq "VDD"} {
+        addnet $row.sd VDD
+    } else {
+        addnet $row.sd bsp.y
+        addnet $row.sd bsn.y
+    }
+}
+
+# Stack the rows and number the tracks
+set track 0.5
+set y 0
+set rowy [dict create]
+foreach row $roworder {
+    set w [rowwidth $row]
+    set sdnets [dict keys [dict get $bands $row.sd]]
+    set count 0
+    foreach net $sdnets {
+        set ty($row.sd.$net) [expr {$y + 0.5 + $count * $track}]
+        incr count
+    }
+    set top [expr {$y + 0.5 + ($count - 1) * $track}]
+    set tapy [expr {$top + 0.9}]
+    set y0 [expr {$tapy + 0.6 + 0.095 + $w / 2.0}]
+    dict set rowy $row [list $y0 $tapy]
+    set count 0
+    set gatebase [expr {$y0 + $w / 2.0 + 1.2}]
+    foreach net [dict keys [dict get $bands $row.gate]] {
+        set ty($row.gate.$net) [expr {$gatebase + $count * $track}]
+        incr count
+    }
+    set y [expr {$gatebase + ($count - 1) * $track + 1.0}]
+}
+
+# Give the gate via height over the device origin
+# A device narrower than 1 um gets its gate via 0.45 um above the poly contact, because the
+# generator's own via there comes within 0.12 um of the drain and source vias.
+proc gatey {w} {
+    set gy [expr {$w / 2.0 + 0.125}]
+    return [expr {$w < 1 ? $gy + 0.45 : $gy}]
+}
+
+# Generate each device size once
+proc generate {type w l nf} {
+    global cells
+    set key "$type $w $l $nf"
+    if {![dict exists $cells $key]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_$type probe w $w l $l nf $nf topc 1 botc 0 \
+            viagate [expr {$w < 1 ? 0 : 100}]
+        set def [instance list celldef probe]
+        select cell probe
+        delete
+        dict set cells $key $def
+    }
+    return [dict get $cells $key]
+}
+
+# Place every device by its origin
+foreach device $devices {
+    lassign $device row name type w l nf x gate contacts
+    set y0 [lindex [dict get $rowy $row] 0]
+    set def [generate $type $w $l $nf]
+    box [g $x] [g $y0] [g $x] [g $y0]
+    getcell $def child 0 0 parent [g $x] [g $y0]
+    identify $name
+    if {$w < 1} {
+        set gy [expr {$y0 + $w / 2.0 + 0.125}]
+        rect metal1 [expr {$x - 0.145}] $gy [expr {$x + 0.145}] [expr {$gy + 0.6}]
+        rect via1 [expr {$x - 0.145}] [expr {$gy + 0.305}] [expr {$x + 0.145}] [expr {$gy + 0.595}]
+    }
+    # join the gate pads of a multi-finger device
+    if {$nf > 1} {
+        set p [pitch $l]
+        set gy [expr {$y0 + $w / 2.0 + 0.125}]
+        set gx [expr {($nf - 1) * $p / 2.0}]
+        rect metal1 [expr {$x - $gx - 0.215}] [expr {$gy - 0.105}] [expr {$x + $gx + 0.215}] [expr {$gy + 0.105}]
+    }
+}
+
+# Strap every pin to its track
+set extent [dict create]
+proc reach {band net x} {
+    global extent
+    if {[dict exists $extent $band.$net]} {
+        lassign [dict get $extent $band.$net] low high
+        dict set extent $band.$net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set extent $band.$net [list $x $x]
+    }
+}
+
+proc drop {x from to} {
+    rect metal2 [expr {$x - 0.1}] [expr {min($from, $to)}] [expr {$x + 0.1}] [expr {max($from, $to)}]
+    rect via2 [expr {$x - 0.145}] [expr {$to - 0.145}] [expr {$x + 0.145}] [expr {$to + 0.145}]
+}
+
+foreach device $devices {
+    lassign $device row name type w l nf x gate contacts
+    set y0 [lindex [dict get $rowy $row] 0]
+    set p [pitch $l]
+    for {set j 0} {$j < $nf} {incr j} {
+        set px [expr {$x + ($j + 0.5 - $nf / 2.0) * $p}]
+        drop $px [expr {$y0 + [gatey $w]}] $ty($row.gate.$gate)
+        reach $row.gate $gate $px
+    }
+    for {set i 0} {$i <= $nf} {incr i} {
+        set px [expr {$x + ($i - $nf / 2.0) * $p}]
+        set net [lindex $contacts $i]
+        drop $px [expr {$y0 - 0.095}] $ty($row.sd.$net)
+        reach $row.sd $net $px
+    }
+}
+
+# Draw the wells and their taps
+proc tapstrip {row x1 x2 net diffusion contact} {
+    global rowy ty
+    set tapy [lindex [dict get $rowy $row] 1]
+    rect $diffusion $x1 [expr {$tapy - 0.2}] $x2 [expr {$tapy + 0.2}]
+    rect $contact [expr {$x1 + 0.1}] [expr {$tapy - 0.1}] [expr {$x2 - 0.1}] [expr {$tapy + 0.1}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$tapy - 0.15}] [expr {$x2 - 0.05}] [expr {$tapy + 0.15}]
+    foreach x [list [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]] {
+        rect via1 [expr {$x - 0.145}] [expr {$tapy - 0.145}] [expr {$x + 0.145}] [expr {$tapy + 0.145}]
+        drop $x $tapy $ty($row.sd.$net)
+        reach $row.sd $net $x
+    }
+}
+
+proc well {row x1 x2 net} {
+    global rowy
+    lassign [dict get $rowy $row] y0 tapy
+    set w [rowwidth $row]
+    rect nwell $x1 [expr {$tapy - 0.6}] $x2 [expr {$y0 + $w / 2.0 + 0.6}]
+    tapstrip $row [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] $net nsd nsc
+}
+
+foreach row {holdp logicp} {
+    lassign [rowspan $row] low high
+    well $row [expr {$low - 1.2}] [expr {$high + 1.2}] VDD
+}
+lassign [rowspan bootp] low high
+well bootp [expr {$low - 1.2}] -5.6 bsp.y
+well bootp 5.6 [expr {$high + 1.2}] bsn.y
+
+# Tie the substrate under every NMOS row
+proc substrate_ties {} {
+    foreach row {hold boot logic} {
+        lassign [rowspan $row] low high
+        tapstrip $row [expr {$low - 1.0}] [expr {$high + 1.0}] VSS psd psc
+    }
+}
+substrate_ties
+
+# Give a trunk to a net in more than one band and to each plate net
+set trunky [dict create]
+dict for {key span} $extent {
+    set band [join [lrange [split $key .] 0 1] .]
+    set net [join [lrange [split $key .] 2 end] .]
+    dict lappend trunky $net $ty($band.$net)
+}
+foreach net {bsp.x bsp.y bsn.x bsn.y} {
+    dict lappend trunky $net none
+}
+proc trunked {nets} {
+    global trunky
+    set result {}
+    foreach net $nets {
+        if {[llength [dict get $trunky $net]] > 1} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
+# Place the trunk columns over the rows, shared nets in the middle
+set centrenets [trunked {VSS VDD PH1 PH1B PH1A PH1AB PH2 PH2B VCM VCMI REFP REFN SEL1 SEL0 S1B S0B
+    ENIN ENINB ENINX ENCM ENCMB ENRP ENRPB ENRN ENRNB END1 END2}]
+set leftnets [trunked {SIGP OUTP SUMP INP bsp.g bsp.p bsp.n1 bsp.x bsp.y}]
+set rightnets [trunked {SIGN OUTN SUMN INN bsn.g bsn.p bsn.n1 bsn.x bsn.y}]
+
+set trunkx [dict create]
+set half [expr {([llength $centrenets] - 1) * 0.3}]
+set i 0
+foreach net $centrenets {
+    dict set trunkx $net [expr {$i * 0.6 - $half}]
+    incr i
+}
+set i 1
+foreach net $leftnets right $rightnets {
+    dict set trunkx $net [expr {-$half - $i * 0.6}]
+    dict set trunkx $right [expr {$half + $i * 0.6}]
+    incr i
+}
+
+# Paint the tracks and their trunk vias
+dict for {key span} $extent {
+    set band [join [lrange [split $key .] 0 1] .]
+    set net [join [lrange [split $key .] 2 end] .]
+    lassign $span low high
+    set y $ty($band.$net)
+    if {[llength [dict get $trunky $net]] > 1} {
+        set x [dict get $trunkx $net]
+        set low [expr {min($low, $x)}]
+        set high [expr {max($high, $x)}]
+        rect via3 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    }
+    if {$high - $low < 0.8} {
+        set high [expr {$low + 0.8}]
+    }
+    rect metal3 [expr {$low - 0.145}] [expr {$y - 0.145}] [expr {$high + 0.145}] [expr {$y + 0.145}]
+}
+
+# Place the boost capacitors beside their switches
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim probe w 17 l 17
+set capdef [instance list celldef probe]
+select cell probe
+delete
+set edge [expr {$half + [llength $leftnets] * 0.6}]
+foreach row {boot bootp} {
+    lassign [rowspan $row] low high
+    set edge [expr {max($edge, -$low, $high)}]
+}
+set capx [expr {$edge + 1.3 + 3.0 + 9.1}]
+set capy [expr {([lindex [dict get $rowy boot] 0] + [lindex [dict get $rowy bootp] 0]) / 2.0}]
+set platey [dict create]
+foreach which {p n} sign {-1 1} {
+    set cx [expr {$sign * $capx}]
+    box [g $cx] [g $capy] [g $cx] [g $capy]
+    getcell $capdef child 0 0 parent [g $cx] [g $capy]
+    identify bs$which.cb
+    set inner [expr {$cx - $sign * 9.1}]
+
+    # join the bottom plate to its trunk
+    set xt [dict get $trunkx bs$which.x]
+    set yx [expr {$capy - 5.0}]
+    rect metal5 [expr {min($inner, $xt)}] [expr {$yx - 0.3}] [expr {max($inner, $xt)}] [expr {$yx + 0.3}]
+    rect via4 [expr {$xt - 0.145}] [expr {$yx - 0.145}] [expr {$xt + 0.145}] [expr {$yx + 0.145}]
+    dict set platey bs$which.x $yx
+
+    # bring the top plate down through its own pad
+    set xt [dict get $trunkx bs$which.y]
+    set yy [expr {$capy + 5.0}]
+    set pad [expr {$inner - $sign * 0.8}]
+    set far [expr {$pad - $sign * 1.0}]
+    set edge6 [expr {$far - $sign * 0.45}]
+    rect via5 [expr {min($pad, $far)}] [expr {$yy - 0.5}] [expr {max($pad, $far)}] [expr {$yy + 0.5}]
+    rect metal6 [expr {min($edge6, $cx)}] [expr {$yy - 0.95}] [expr {max($edge6, $cx)}] [expr {$yy + 0.95}]
+    rect metal5 [expr {min($far, $xt)}] [expr {$yy - 0.3}] [expr {max($far, $xt)}] [expr {$yy + 0.3}]
+    rect via4 [expr {$xt - 0.145}] [expr {$yy - 0.145}] [expr {$xt + 0.145}] [expr {$yy + 0.145}]
+    dict set platey bs$which.y $yy
+}
+
+# Paint the trunks
+dict for {net ys} $trunky {
+    if {[llength $ys] < 2} continue
+    set ys [lsearch -all -inline -not $ys none]
+    if {[dict exists $platey $net]} {
+        lappend ys [dict get $platey $net]
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    set x [dict get $trunkx $net]
+    rect metal4 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+}
+
+# Label the ports in the schematic's order
+set ports {VDD VSS INP INN REFP REFN VCM VCMI SEL1 SEL0 PH1 PH1B PH1A PH1AB PH2 PH2B
+    SIGP SIGN SUMP SUMN OUTP OUTN}
+set index 1
+foreach net $ports {
+    if {[llength [dict get $trunky $net]] > 1} {
+        set x [dict get $trunkx $net]
+        set ys [dict get $trunky $net]
+        set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+        box [g [expr {$x - 0.1}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.1}]]
+        label $net n metal4
+    } else {
+        dict for {key span} $extent {
+            set band [join [lrange [split $key .] 0 1] .]
+            if {[join [lrange [split $key .] 2 end] .] eq $net} break
+        }
+        set x [lindex $span 0]
+        set y $ty($band.$net)
+        box [g [expr {$x - 0.1}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.1}]]
+        label $net n metal3
+    }
+    port make $index
+    incr index
+}
+
+# Save the cell, its devices and the GDS
+select clear
+box 0 0 0 0
+writeall force
+gds write halsh_switches
+quit -noprompt

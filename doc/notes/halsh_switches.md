@@ -21,7 +21,7 @@ SEL is decoded by four NAND3 gates with PH1, so a path closes only while PH1 is 
 
 ## Bootstrapped switch
 
-The main device is an NMOS 8/0.13. While the switch is off, a 0.43 pF cap_cmim (17 x 17 um) is charged to VDD between Y and X. When it turns on, MP4 places the capacitor between the input and the gate, so Vgs stays at 90 to 93 % of VDD over the input range. Every device sees at most VDD between its terminals in steady state. MN7 protects MN10 from the boosted gate, and the wells of MP2 and MP4 sit on Y. The bottom plate X is released a few hundred picoseconds after the gate starts to rise (ENINX from a NAND of ENIN with its delayed copy), otherwise charging the gate pulls X below VSS.
+The main device is an NMOS 8/0.13. While the switch is off, a 0.43 pF cap_cmim (17 x 17 um) is charged to VDD between Y and X. When it turns on, MP4 places the capacitor between the input and the gate, so Vgs stays at 90 to 93 % of VDD over the input range. Between gate and channel every device sees at most about VDD in steady state, but the boosted nets G and Y rise to VDD plus the input against the substrate (see Device voltages). MN7 protects MN10 from the boosted gate, and the wells of MP2 and MP4 sit on Y. The bottom plate X is released a few hundred picoseconds after the gate starts to rise (ENINX from a NAND of ENIN with its delayed copy), otherwise charging the gate pulls X below VSS.
 
 ## Sizes
 
@@ -66,6 +66,55 @@ The testbench benches/blocks/switches_tran.sp runs halsh_clkgen, this block and 
 | Boost capacitor bottom plate, lowest (mV) | -77 | -59 | -99 |
 
 The tracking error is the linear lag of the 2 kohm source with the sampling capacitor, about 6 ns, and it is the same in every input period, so the kickback has settled well before the sample. Each SEL code reproduces its own source within 6 uV, which shows that no other path conducts. The hold drift is the stand-in's settling and is far below 50 uV.
+
+## Device voltages
+
+The testbench benches/blocks/switches_stress.sp holds every terminal pair of every device to 1.65 V, the VGS limit of the thin-oxide devices at 125 C in section 2.1 of the SG13G2 Process Specification. It drives this block alone. The phases come from pulse sources through 200 ohm with 0.15 ns edges, timed as the clock generator's at tt, SEL comes through 1 kohm, and the inputs come through 2 kohm. The block is loaded with 2.52 pF of cap_cmim a side and the OTA stand-in of switches_tran.sp. The run starts in hold and then has five track periods: INP at VCM - 0.25 V with INN at VCM + 0.25 V, the reverse, and SEL = 01, 10 and 11. Every switch therefore turns on and off at both ends of the input range. For each of the 86 devices of the schematic the testbench takes the largest of the six voltages between drain, gate, source and bulk over the whole run, from the inner nets probed as in the schematic. It prints the largest as max_device_v, the largest of each kind of pair, and an echo line that names the device and pair.
+
+The figures below come from `signoff run signoff/halsh_switches.toml`, on the extracted netlist of the layout.
+
+| Figure (V) | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Any pair, max_device_v (limit 1.65) | 1.93 | 1.77 | 1.77 | 2.08 |
+| Gate to drain or source, max_vgs_v | 1.46 | 1.26 | 1.27 | 1.52 |
+| Drain to source, max_vds_v | 1.46 | 1.28 | 1.27 | 1.56 |
+| Gate to bulk, max_vgb_v | 1.93 | 1.77 | 1.77 | 2.08 |
+| Drain or source to bulk, max_vjb_v | 1.93 | 1.77 | 1.77 | 2.08 |
+| MN7 drain to source, boot_mn7_vds_v | 1.20 | 1.20 | 1.15 | 1.23 |
+
+At every corner the worst pair is the gate to bulk of the main switch XMS of XBSP. The gates of MS, MN3 and MN8 sit on the boosted net G, which reaches VDD plus the input while the switch is on. Their channels are inverted and follow the input, so the oxide itself sees about VDD, but the gate-to-bulk pair exceeds 1.65 V at every corner. The drain of MN7 is on the same net, so its drain-to-bulk junction sees the same value. The row device_voltage keeps its 1.65 V limit and fails at every corner for this reason alone, and the bootstrap is not changed for it. The well of MP2 and MP4 (Y) also rises to about VDD plus the input against the substrate. That junction is no terminal pair of a device in the netlist, so it is not measured.
+
+Every other pair stays below 1.65 V. The closest is XMN1 of the SEL = 01 decode gate, with 1.56 V at fast_hot (1.63 V on the schematic, from `signoff sim signoff/halsh_switches.toml stress --corner fast_hot --schematic`). When SEL steps from 01 to 10 while PH1 is low, S1B and SEL0 fall together and their gate charge pulls the floating stack nodes of that NAND3 below VSS until the junction clamps them at about -0.3 V. The next is N1 of the bootstrap at turn-on, which the rising gate lifts above VDD through MN7 and about 2.3 fF of wiring between G and N1 (1.46 V at tt on XMN10 of XBSN). MN7 itself stays within VDD + 0.12 V from drain to source.
+
+## Layout
+
+The cell is drawn by layout/halsh_switches.tcl from the kit's generators and is built with `make layout LAYOUT_CELLS=halsh_switches`. Devices sit in six rows, from the bottom: the hold, short and test-mux NMOS, their PMOS, the bootstrap NMOS with the bottom-plate switches, MP2 and MP4 in one NWell island on Y a side, the select, decode and release NMOS, and their PMOS. Every switch of the INP and SIGP side is the mirror image of its INN and SIGN twin about the vertical axis, and the output short sits on the axis. Each boost capacitor stands beside its own bootstrap devices at the outer edge, level with them.
+
+Each device has its gate contacts on top. Gates are strapped up in Metal2 to one Metal3 track per net in the band above the row, and drains and sources are strapped down to the band below. A net used in more than one band gets a vertical Metal4 trunk. Shared nets run in the middle, P-side nets to the left and N-side nets to the right. The bottom plate of each capacitor reaches its trunk through a Metal5 tab, and the top plate comes down from TopMetal1 through TopVia1 to a Metal5 pad. A substrate tie runs under every NMOS row and an NWell tap under every PMOS row, so every N+ area is within about 3 um of a tie. The ports are labelled on Metal4 or Metal3 in the schematic's order.
+
+| Figure | Value | Source |
+|---|---|---|
+| Size | 71.6 x 91.6 um | the GDS written by `make layout` |
+| Area, halsh_switches.area_um2 | 6556 um2 | `signoff run signoff/halsh_switches.toml` |
+| DRC, kit deck | no violation | same run |
+| LVS | 88 devices and 22 ports match | same run |
+| Wiring, halsh_switches.wiring_fF | 606 fF | same run |
+| Wiring on SIGP, SIGN | 43 fF | extracted netlist of the same run |
+| Wiring on SUMP, SUMN | 7 fF | same netlist |
+| Wiring on the boosted gate G | 12 fF | same netlist |
+
+The planted fault tests/faults/switches_no_substrate_ties.patch leaves the substrate ties out, and the same run reports it through rule LU.b of the kit's deck. The area is above what the rows need, because the band heights are set by the number of nets, and the corners beside the hold and logic rows are empty.
+
+The following failures were met while drawing.
+
+- The gate pads of adjacent fingers are 0.08 um apart in Metal1 (M1.b). A Metal1 bar now joins the pads of every multi-finger device.
+- On devices 0.5 um wide, the generator's gate via comes within 0.12 um of the drain and source vias (M2.b). These devices are generated without a gate via, and the script places its own 0.45 um higher.
+- Via pads on 0.2 um tracks left notches in Metal3 (M3.b). The tracks are now as wide as the pads (0.29 um).
+- TopMetal1 enclosed TopVia1 by only 0.19 um (TV1.d). TopMetal1 now extends 0.45 um around the via.
+- The tap via of each Y island came 0.2 um from the drain strap of MP4 (M2.b). The islands were widened by 0.2 um.
+- The operating point of the stress testbench failed, because the run starts in hold, where the summing nodes float. 1 Gohm from each summing node to VCMI gives it a solution.
+
+The on-resistance and tracking testbenches (switches_ron.sp, switches_tran.sp) were not run on the extracted netlist, and the whole-circuit benches still simulate this block's schematic.
 
 ## Problems met
 
