@@ -5,7 +5,7 @@ BENCH ?= hold
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test sim signoff blocks switches crossings cases layout pictures clean
+.PHONY: all build test sim signoff blocks switches crossings cases layout extracted pictures clean
 
 all: test
 
@@ -54,6 +54,16 @@ layout:
 		if grep -q "^Error" build/layout/$$cell.log || [ ! -s build/layout/$$cell.mag ] \
 			|| [ ! -s build/layout/$$cell.gds ]; then \
 			echo "layout of $$cell failed, see build/layout/$$cell.log"; exit 1; fi; \
+	done
+
+# extracted netlists of the drawn MOS cells with their parallel fingers merged, which the whole-circuit
+# benches simulate (three times fewer PSP instances)
+MERGED_CELLS = halsh_ota halsh_switches
+
+extracted: layout
+	for cell in $(MERGED_CELLS); do \
+		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		PYTHONPATH=python $(PYTHON) -m halsh.fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
 # pictures of the drawn cells for the documents, from build/layout

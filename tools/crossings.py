@@ -63,8 +63,9 @@ def main():
     lines = ["# Crossings", "",
              "Each block's shortest testbench was run once at the crossings that the operating ranges allow beyond "
              "the four sign-off corners. The runs are outside CI: `make crossings` (tools/crossings.py) runs "
-             f"`signoff sim {CONFIG} BENCH --corner CROSSING` for each and writes this page. Blocks are simulated "
-             "from their schematics. Rows named x_* are the project's own block rows in that configuration, taken "
+             f"`signoff sim {CONFIG} BENCH --corner CROSSING` for each and writes this page. The drawn cells "
+             "(halsh_ota, halsh_switches, halsh_caps) are simulated from their extracted layouts, the others from "
+             "their schematics. Rows named x_* are the project's own block rows in that configuration, taken "
              "from the plan's timing targets and budgets; signoff sim judges them.", "",
              "| Crossing | Process, supply, temperature, passives |", "|---|---|"]
     lines += [f"| {corner} | {about} |" for corner, about in CROSSINGS]
