@@ -44,10 +44,15 @@ proc side {net which} {
 }
 
 # Place mirrored device pairs outward from the axis
-# Each entry is {name type w l nf gate contacts}, contacts as seen on the N side.
+# Each entry is {name type w l nf gate contacts}, contacts as seen on the N side, or a number that
+# widens the gap before the next device.
 proc mirrored {row start entries} {
     set cursor $start
     foreach entry $entries {
+        if {[llength $entry] == 1} {
+            set cursor [expr {$cursor + $entry}]
+            continue
+        }
         lassign $entry name type w l nf gate contacts
         set span [expr {$nf * [pitch $l]}]
         set x [expr {$cursor + $span / 2.0}]
@@ -110,20 +115,38 @@ mirrored holdp [beside 4 0.3] [list \
     [list tpp pmos 2 0.3 3 ENRPB [fingers 3 SIGP|SIGN REFP|REFN]] \
     [list tnp pmos 2 0.3 3 ENRNB [fingers 3 SIGP|SIGN REFN|REFP]]]
 
+# Set the isolated p-well margins
+# From a well's active area outward: tie reach, hole margin, ring overlap of the deep n-well, and NWell
+# beyond it. A substrate device keeps its own 1.0 um tie reach and 0.3 um from the tie to the NWell. The
+# sums keep the nmosi, NBL and NW rules of the kit's deck with at least 0.06 um to spare.
+set tiereach 0.65
+set holemargin 0.45
+set ringoverlap 0.85
+set ringoutside 0.4
+set divider 0.8
+set isogap [expr {2 * ($tiereach + $holemargin) + $divider - 0.4}]
+set subgap [expr {1.0 + 0.3 + $ringoutside + $ringoverlap + $holemargin + $tiereach - 0.4}]
+
 # Draw the bottom-plate switches and bootstrap devices
+# MS, MN3, MN8 and MN7 reach the boosted gate, so they stand in isolated p-wells at the outer end of the
+# row, one well for each bulk net.
 mirrored boot 0.35 [list \
     [list mb nmos 2 0.15 2 PH1A [fingers 2 SUMP|SUMN VCMI]] \
     [list md nmos 2 0.15 1 PH1AB {SUMP|SUMN SUMP|SUMN}] \
-    [list ms nmos 2 0.13 4 bsp.g|bsn.g [fingers 4 SIGP|SIGN INP|INN]] \
-    [list mn3 nmos 2 0.13 1 bsp.g|bsn.g {bsp.x|bsn.x INP|INN}] \
-    [list mn8 nmos 0.5 0.13 1 bsp.g|bsn.g {bsp.p|bsn.p bsp.x|bsn.x}] \
     [list mn9 nmos 0.5 0.13 1 ENIN {bsp.p|bsn.p bsp.x|bsn.x}] \
     [list mn1 nmos 2 0.13 1 ENINX {bsp.x|bsn.x VSS}] \
-    [list mn7 nmos 2 0.13 2 VDD {bsp.g|bsn.g bsp.n1|bsn.n1 bsp.g|bsn.g}] \
-    [list mn10 nmos 0.5 0.13 1 ENINB {bsp.n1|bsn.n1 VSS}]]
+    [list mn10 nmos 0.5 0.13 1 ENINB {bsp.n1|bsn.n1 VSS}] \
+    $subgap \
+    [list ms nmos 2 0.13 4 bsp.g|bsn.g [fingers 4 SIGP|SIGN INP|INN]] \
+    $isogap \
+    [list mn3 nmos 2 0.13 1 bsp.g|bsn.g {bsp.x|bsn.x INP|INN}] \
+    [list mn8 nmos 0.5 0.13 1 bsp.g|bsn.g {bsp.p|bsn.p bsp.x|bsn.x}] \
+    $isogap \
+    [list mn7 nmos 2 0.13 2 VDD {bsp.g|bsn.g bsp.n1|bsn.n1 bsp.g|bsn.g}]]
+set isolated {INP|INN ms bsp.x|bsn.x {mn3 mn8} bsp.n1|bsn.n1 mn7}
 
 # Draw the boost-well devices, one island on Y a side over the main switch
-mirrored bootp 7.0 [list \
+mirrored bootp 10.0 [list \
     [list mp2 pmos 1 0.13 1 bsp.g|bsn.g {bsp.y|bsn.y VDD}] \
     [list mp4 pmos 2 0.13 1 bsp.p|bsn.p {bsp.g|bsn.g bsp.y|bsn.y}]]
 
@@ -203,14 +226,16 @@ proc rowwidth {row} {
     return $top
 }
 
-# Find the left and right ends of a row
-proc rowspan {row} {
+# Find the left and right ends of a row, or of some of its devices
+proc rowspan {row {only {}} {skip {}}} {
     global devices
     set low 1e9
     set high -1e9
     foreach device $devices {
         lassign $device r name type w l nf x
         if {$r ne $row} continue
+        if {[llength $only] && $name ni $only} continue
+        if {$name in $skip} continue
         set half [expr {$nf * [pitch $l] / 2.0 + 0.15}]
         set low [expr {min($low, $x - $half)}]
         set high [expr {max($high, $x + $half)}]
@@ -336,17 +361,22 @@ foreach device $devices {
 }
 
 # Draw the wells and their taps
-proc tapstrip {row x1 x2 net diffusion contact} {
-    global rowy ty
-    set tapy [lindex [dict get $rowy $row] 1]
-    rect $diffusion $x1 [expr {$tapy - 0.2}] $x2 [expr {$tapy + 0.2}]
-    rect $contact [expr {$x1 + 0.1}] [expr {$tapy - 0.1}] [expr {$x2 - 0.1}] [expr {$tapy + 0.1}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$tapy - 0.15}] [expr {$x2 - 0.05}] [expr {$tapy + 0.15}]
+# A tap strip is strapped to its net's track at both ends.
+proc tie {y x1 x2 band net diffusion contact} {
+    global ty
+    rect $diffusion $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.1}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y - 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.15}]
     foreach x [list [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]] {
-        rect via1 [expr {$x - 0.145}] [expr {$tapy - 0.145}] [expr {$x + 0.145}] [expr {$tapy + 0.145}]
-        drop $x $tapy $ty($row.sd.$net)
-        reach $row.sd $net $x
+        rect via1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+        drop $x $y $ty($band.$net)
+        reach $band $net $x
     }
+}
+
+proc tapstrip {row x1 x2 net diffusion contact} {
+    global rowy
+    tie [lindex [dict get $rowy $row] 1] $x1 $x2 $row.sd $net $diffusion $contact
 }
 
 proc well {row x1 x2 net} {
@@ -362,13 +392,64 @@ foreach row {holdp logicp} {
     well $row [expr {$low - 1.2}] [expr {$high + 1.2}] VDD
 }
 lassign [rowspan bootp] low high
-well bootp [expr {$low - 1.2}] -5.6 bsp.y
-well bootp 5.6 [expr {$high + 1.2}] bsn.y
+well bootp [expr {$low - 1.2}] -8.6 bsp.y
+well bootp 8.6 [expr {$high + 1.2}] bsn.y
+
+# Draw the isolated p-wells of one side
+# Each well is a hole in an NWell ring over deep n-well, with its own p-tap strip below the devices. The
+# ring is tied to VDD by an n-tap along its top, kept inside the deep n-well because Magic grows nBuLay
+# over every n-tap that touches it.
+proc isowells {row which holes} {
+    global rowy tiereach holemargin ringoverlap ringoutside
+    lassign [dict get $rowy $row] y0 tapy
+    set bottom [expr {$tapy - 0.2 - $holemargin}]
+    set top [expr {$y0 + [rowwidth $row] / 2.0 + 0.5}]
+    set cuts {}
+    foreach {net names} $holes {
+        set members {}
+        foreach name $names {
+            lappend members $name$which
+        }
+        lassign [rowspan $row $members] low high
+        lappend cuts [list [side $net $which] [expr {$low - $tiereach}] [expr {$high + $tiereach}]]
+    }
+    set left [expr {min([lindex $cuts 0 1], [lindex $cuts end 1]) - $holemargin}]
+    set right [expr {max([lindex $cuts 0 2], [lindex $cuts end 2]) + $holemargin}]
+
+    set inner $ringoverlap
+    set outer [expr {$ringoverlap + $ringoutside}]
+    rect dnwell [expr {$left - $inner}] [expr {$bottom - $inner}] [expr {$right + $inner}] [expr {$top + $inner}]
+    rect nwell [expr {$left - $outer}] [expr {$bottom - $outer}] [expr {$right + $outer}] [expr {$top + $outer}]
+    foreach cut $cuts {
+        lassign $cut net x1 x2
+        box [g [expr {$x1 - $holemargin}]] [g $bottom] [g [expr {$x2 + $holemargin}]] [g $top]
+        erase nwell
+        paint pwell
+    }
+
+    # tie each well to its own net and the ring to VDD
+    foreach cut $cuts {
+        lassign $cut net x1 x2
+        tapstrip $row $x1 $x2 $net psd psc
+    }
+    set ringy [expr {$top + 0.5}]
+    tie $ringy [expr {$left - $inner + 0.1}] [expr {$right + $inner - 0.1}] $row.gate VDD nsd nsc
+}
+foreach which {p n} {
+    isowells boot $which $isolated
+}
 
 # Tie the substrate under every NMOS row
 proc substrate_ties {} {
+    global isolated
+    set skip {}
+    foreach {net names} $isolated {
+        foreach name $names {
+            lappend skip ${name}p ${name}n
+        }
+    }
     foreach row {hold boot logic} {
-        lassign [rowspan $row] low high
+        lassign [rowspan $row {} $skip] low high
         tapstrip $row [expr {$low - 1.0}] [expr {$high + 1.0}] VSS psd psc
     }
 }

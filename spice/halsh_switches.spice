@@ -83,8 +83,9 @@ XMP A ENB B VDD sg13_lv_pmos w=6u l=0.3u
 
 * bootstrapped switch
 .subckt halsh_switches_boot IN OUT EN ENB ENX VDD VSS
-* 8/0.13 at Vgs 1.0 V, 0.14 kohm worst at slow_cold
-XMS OUT G IN VSS sg13_lv_nmos w=8u l=0.13u
+* 8/0.13 at Vgs 1.0 V, 0.10 kohm worst at slow_cold with the body on IN
+* isolated p-well on IN, so the boosted gate sees about VDD to its bulk
+XMS OUT G IN IN sg13_lv_nmos w=8u l=0.13u
 * 0.43 pF, ten times the gate load, keeps Vgs at 90 to 93 % of VDD
 XCB Y X cap_cmim w=17u l=17u
 
@@ -94,15 +95,19 @@ XMN1 X ENX VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMP2 Y G VDD Y sg13_lv_pmos w=1u l=0.13u
 
 * gate drive
-XMN3 X G IN VSS sg13_lv_nmos w=2u l=0.13u
+* isolated p-well on X, shared with MN8. A well on IN would forward-bias the drain junction on X
+* while MN1 grounds it.
+XMN3 X G IN X sg13_lv_nmos w=2u l=0.13u
 XMP4 G P Y Y sg13_lv_pmos w=2u l=0.13u
 XMP5 P EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMN8 P G X VSS sg13_lv_nmos w=0.5u l=0.13u
+* isolated p-well on X, below the boosted gate by about VDD
+XMN8 P G X X sg13_lv_nmos w=0.5u l=0.13u
 XMN9 P EN X VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * gate discharge
 * MN7 keeps the drain of MN10 within VDD while G is boosted. A wide MN7 over a narrow MN10 lets G fall before
-* N1 does, which limits the drain-source step on MN7 at turn-off.
-XMN7 G VDD N1 VSS sg13_lv_nmos w=4u l=0.13u
+* N1 does, which limits the drain-source step on MN7 at turn-off. Its isolated p-well sits on N1, so the
+* drain on G stays within G - N1 of its bulk.
+XMN7 G VDD N1 N1 sg13_lv_nmos w=4u l=0.13u
 XMN10 N1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends halsh_switches_boot

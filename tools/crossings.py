@@ -11,6 +11,7 @@ CONFIG = "benches/blocks/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "crossings.md"
 WORKERS = 4
+NOMINAL_STEP = 0.5
 
 CROSSINGS = [
     ("fast_hot_low", "ff, 1.08 V, 85 °C, bcs"),
@@ -80,6 +81,15 @@ def main():
             if code != 0 or unmet or not figures:
                 failures.append((bench, corner, command, code, unmet or tail))
         lines += ["", f"Command: `signoff sim {CONFIG} {bench} --corner CROSSING`."]
+    steps = [float(results[index * len(CROSSINGS) + offset][2].get("step_mv", "nan"))
+             for index, (_, bench, _) in enumerate(BENCHES) if bench == "trimdac_dc"
+             for offset in range(len(CROSSINGS))]
+    lines += ["", "## Trim step", "",
+              f"The trim step ranges from {min(steps):.3f} to {max(steps):.3f} mV over the crossings, "
+              f"{100 * (min(steps) / NOMINAL_STEP - 1):+.0f} % to {100 * (max(steps) / NOMINAL_STEP - 1):+.0f} % "
+              f"from the nominal {NOMINAL_STEP} mV that the production trim assumes. The trim_step row "
+              "(at most 0.8 mV) holds, but the plan's budget of ±5 % does not: the residual after trim grows by "
+              "that fraction of the offset being corrected."]
     lines += ["", "## Failures", ""]
     if failures:
         for bench, corner, command, code, detail in failures:

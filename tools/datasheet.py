@@ -11,20 +11,38 @@ CPU = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILI
 POINTS = re.compile(r"^Transient timepoints = ([0-9]+)", re.MULTILINE)
 
 
+LEAF_CELLS = ("halsh_bias", "halsh_ota", "halsh_clkgen", "halsh_switches", "halsh_caps", "halsh_trimdac")
+SCHEMATIC_NOTE = ": simulated from the SPICE netlist"
+
+
+def view(spec):
+    """The cells that the run simulated from extracted layouts, from the run's own notes."""
+    schematic = set()
+    for note in spec["notes"]:
+        if SCHEMATIC_NOTE in note:
+            schematic.update(name.strip() for name in note.split(SCHEMATIC_NOTE)[0].split(","))
+    unknown = schematic - set(LEAF_CELLS)
+    if unknown:
+        sys.exit(f"the report names cells that are not leaf blocks: {', '.join(sorted(unknown))}")
+    drawn = [name for name in LEAF_CELLS if name not in schematic]
+    return "extracted " + ", ".join(drawn) if drawn else "schematic"
+
+
 def results(report):
     spec = report["checks"]["spec"]
-    lines = ["| Row | Result | Worst case, from the schematic |", "|---|---|---|"]
+    seen = view(spec)
+    lines = ["| Row | Result | Worst case | View |", "|---|---|---|---|"]
     for item in spec["items"]:
         if item["name"].startswith("pending/"):
             continue
         status = {"pass": "met", "fail": "not met"}.get(item["status"], item["status"])
         if "pending" in item:
             status = "open"
-        lines.append(f"| {item['name']} | {status} | {item['text']} |")
+        lines.append(f"| {item['name']} | {status} | {item['text']} | {seen if 'pending' not in item else ''} |")
     for note in spec["notes"]:
         if note.startswith("stretch row"):
             name, _, text = note[len("stretch row "):].partition(", ")
-            lines.append(f"| {name} (stretch) | printed | {text} |")
+            lines.append(f"| {name} (stretch) | printed | {text} | {seen} |")
     return "\n".join(lines)
 
 

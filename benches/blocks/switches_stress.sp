@@ -168,25 +168,25 @@ set devices = ( $devices xmep3 eninx enin vdd vdd )
 set devices = ( $devices xmep4 eninx end2 vdd vdd )
 
 * bootstrapped switches
-set devices = ( $devices xbsp.xms sigp xbsp_g inp vss )
+set devices = ( $devices xbsp.xms sigp xbsp_g inp inp )
 set devices = ( $devices xbsp.xmn1 xbsp_x eninx vss vss )
 set devices = ( $devices xbsp.xmp2 xbsp_y xbsp_g vdd xbsp_y )
-set devices = ( $devices xbsp.xmn3 xbsp_x xbsp_g inp vss )
+set devices = ( $devices xbsp.xmn3 xbsp_x xbsp_g inp xbsp_x )
 set devices = ( $devices xbsp.xmp4 xbsp_g xbsp_p xbsp_y xbsp_y )
 set devices = ( $devices xbsp.xmp5 xbsp_p enin vdd vdd )
-set devices = ( $devices xbsp.xmn8 xbsp_p xbsp_g xbsp_x vss )
+set devices = ( $devices xbsp.xmn8 xbsp_p xbsp_g xbsp_x xbsp_x )
 set devices = ( $devices xbsp.xmn9 xbsp_p enin xbsp_x vss )
-set devices = ( $devices xbsp.xmn7 xbsp_g vdd xbsp_n1 vss )
+set devices = ( $devices xbsp.xmn7 xbsp_g vdd xbsp_n1 xbsp_n1 )
 set devices = ( $devices xbsp.xmn10 xbsp_n1 eninb vss vss )
-set devices = ( $devices xbsn.xms sign xbsn_g inn vss )
+set devices = ( $devices xbsn.xms sign xbsn_g inn inn )
 set devices = ( $devices xbsn.xmn1 xbsn_x eninx vss vss )
 set devices = ( $devices xbsn.xmp2 xbsn_y xbsn_g vdd xbsn_y )
-set devices = ( $devices xbsn.xmn3 xbsn_x xbsn_g inn vss )
+set devices = ( $devices xbsn.xmn3 xbsn_x xbsn_g inn xbsn_x )
 set devices = ( $devices xbsn.xmp4 xbsn_g xbsn_p xbsn_y xbsn_y )
 set devices = ( $devices xbsn.xmp5 xbsn_p enin vdd vdd )
-set devices = ( $devices xbsn.xmn8 xbsn_p xbsn_g xbsn_x vss )
+set devices = ( $devices xbsn.xmn8 xbsn_p xbsn_g xbsn_x xbsn_x )
 set devices = ( $devices xbsn.xmn9 xbsn_p enin xbsn_x vss )
-set devices = ( $devices xbsn.xmn7 xbsn_g vdd xbsn_n1 vss )
+set devices = ( $devices xbsn.xmn7 xbsn_g vdd xbsn_n1 xbsn_n1 )
 set devices = ( $devices xbsn.xmn10 xbsn_n1 eninb vss vss )
 
 * test mux

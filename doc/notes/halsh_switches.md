@@ -21,13 +21,13 @@ SEL is decoded by four NAND3 gates with PH1, so a path closes only while PH1 is 
 
 ## Bootstrapped switch
 
-The main device is an NMOS 8/0.13. While the switch is off, a 0.43 pF cap_cmim (17 x 17 um) is charged to VDD between Y and X. When it turns on, MP4 places the capacitor between the input and the gate, so Vgs stays at 90 to 93 % of VDD over the input range. Between gate and channel every device sees at most about VDD in steady state, but the boosted nets G and Y rise to VDD plus the input against the substrate (see Device voltages). MN7 protects MN10 from the boosted gate, and the wells of MP2 and MP4 sit on Y. The bottom plate X is released a few hundred picoseconds after the gate starts to rise (ENINX from a NAND of ENIN with its delayed copy), otherwise charging the gate pulls X below VSS.
+The main device is an NMOS 8/0.13. While the switch is off, a 0.43 pF cap_cmim (17 x 17 um) is charged to VDD between Y and X. When it turns on, MP4 places the capacitor between the input and the gate, so Vgs stays at 90 to 93 % of VDD over the input range. Between gate and channel every device sees at most about VDD in steady state. The boosted net G rises to VDD plus the input, so every NMOS with a terminal on G stands in an isolated p-well on its own low-side node: MS on IN, MN3 and MN8 on X, and MN7 on N1 (see Device voltages). MN7 protects MN10 from the boosted gate, and the wells of MP2 and MP4 sit on Y. The bottom plate X is released a few hundred picoseconds after the gate starts to rise (ENINX from a NAND of ENIN with its delayed copy), otherwise charging the gate pulls X below VSS.
 
 ## Sizes
 
 | Switch | Devices | Reason |
 |---|---|---|
-| Bootstrapped input | NMOS 8/0.13, boost capacitor 0.43 pF | 0.14 kohm worst at slow_cold, 24 % spread |
+| Bootstrapped input | NMOS 8/0.13 in its own well, boost capacitor 0.43 pF | 0.10 kohm worst at slow_cold, 1 % spread |
 | Bottom plate | NMOS 4/0.15, dummy 2/0.15 on PH1AB | 0.47 kohm at VCMI, small channel charge |
 | Hold | NMOS 10/0.5 with PMOS 20/0.3 | 0.68 kohm worst at slow_cold |
 | Output short | NMOS 4/0.5 with PMOS 8/0.3 | 2.4 kohm at VCM, slow_cold |
@@ -35,13 +35,13 @@ The main device is an NMOS 8/0.13. While the switch is off, a 0.43 pF cap_cmim (
 
 ## On-resistance
 
-The testbench benches/blocks/switches_ron.sp holds the phases at DC levels and sweeps each switch over its range with 5 mV across it. The bootstrapped switch is measured in a transient after one off phase, with the input ramped through VCM +- 0.3 V (0.24 to 0.84 V at 1.08 V).
+The testbench benches/blocks/switches_ron.sp holds the phases at DC levels and sweeps each switch over its range with 5 mV across it. The bootstrapped switch is measured in a transient after one off phase, with the input ramped through VCM +- 0.3 V (0.24 to 0.84 V at 1.08 V). The figures come from `signoff sim benches/blocks/blocks.toml switches_ron --corner NAME` on the schematic. The body of the main switch follows its source, so its threshold no longer rises with the input and the spread stays near 1 %.
 
 | Figure (ohm) | Limit at slow_cold | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Bootstrapped input, INP side, max | 300 | 104 | 136 | 98 |
-| Bootstrapped input, INN side, max | 300 | 107 | 141 | 99 |
-| Bootstrapped spread, max/min - 1 (%) | 30 | 15 | 24 | 10 |
+| Bootstrapped input, INP side, max | 300 | 85 | 101 | 86 |
+| Bootstrapped input, INN side, max | 300 | 87 | 104 | 87 |
+| Bootstrapped spread, max/min - 1 (%) | 30 | 0.8 | 1.1 | 1.4 |
 | Hold, VCM +- 0.25 V, max | 2000 | 266 | 683 | 172 |
 | Output short at VCM | 5000 | 1086 | 2359 | 775 |
 | Test mux, VCM +- 0.2 V, max | 10000 | 1614 | 3988 | 1059 |
@@ -53,57 +53,88 @@ The testbench benches/blocks/switches_tran.sp runs halsh_clkgen, this block and 
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Tracking error at the sample instant (mV) | 0.86 | 0.96 | 0.78 |
-| Same as a delay (ns) | 5.8 | 6.5 | 5.3 |
-| SEL = 01, SIG from VCM (mV) | 0.000 | 0.005 | 0.000 |
-| SEL = 10, SIGP - SIGN from +0.4 V (mV) | 0.000 | 0.000 | 0.001 |
-| SEL = 11, SIGP - SIGN from -0.4 V (mV) | 0.000 | 0.000 | 0.001 |
-| Held output against the sample, worst (mV) | 0.06 | 0.17 | 0.03 |
-| Hold drift over 400 ns (uV) | 3.2 | 5.6 | 1.8 |
-| Boosted gate, highest (V) | 1.94 | 1.79 | 2.09 |
-| Gate-oxide voltage above VDD, transient (mV) | 64 | 74 | 82 |
-| Drain-source voltage above VDD, transient (mV) | 116 | 222 | 59 |
-| Boost capacitor bottom plate, lowest (mV) | -77 | -59 | -99 |
+| Tracking error at the sample instant (mV) | 0.80 | 0.88 | 0.73 |
+| Same as a delay (ns) | 5.4 | 6.0 | 4.9 |
+| SEL = 01, SIG from VCM (mV) | 0.001 | 0.005 | 0.001 |
+| SEL = 10, SIGP - SIGN from +0.4 V (mV) | 0.001 | 0.000 | 0.001 |
+| SEL = 11, SIGP - SIGN from -0.4 V (mV) | 0.001 | 0.002 | 0.000 |
+| Held output against the sample, worst (mV) | 0.05 | 0.16 | 1.02 |
+| Hold drift over 400 ns (uV) | 94 | 160 | 51 |
+| Boosted gate, highest (V) | 1.96 | 1.80 | 2.11 |
+| Gate-oxide voltage above VDD, transient (mV) | 46 | 72 | 251 |
+| Drain-source voltage above VDD, transient (mV) | 45 | 111 | 250 |
+| Boost capacitor bottom plate, lowest (mV) | -48 | -48 | -57 |
 
-The tracking error is the linear lag of the 2 kohm source with the sampling capacitor, about 6 ns, and it is the same in every input period, so the kickback has settled well before the sample. Each SEL code reproduces its own source within 6 uV, which shows that no other path conducts. The hold drift is the stand-in's settling and is far below 50 uV.
+The figures come from `signoff sim benches/blocks/blocks.toml switches_tran --corner NAME` on the schematics. The tracking error is the linear lag of the 2 kohm source with the sampling capacitor, about 6 ns, and it is the same in every input period, so the kickback has settled well before the sample. Each SEL code reproduces its own source within 6 uV, which shows that no other path conducts.
+
+The held output error and the hold drift grow with the held value, about 0.19 mV per volt over 400 ns at tt. They come from the hold transition and the hold loop, not from the wells: with every bootstrap bulk on VSS the testbench gives 94 uV at tt and 0.63 mV of held error at fast_hot (run with ngspice's rshunt at 1e15 ohm, without which that operating point fails). When PH1 falls, the gate of MS drops by about 2 V into SIG while SUM floats, which pulls both nodes down by about 0.55 V before the hold switch closes, and SUM briefly sits 0.2 V below VSS. At fast_hot the isolated well makes this step slightly larger and adds 0.4 mV to the held error.
+
+The two transient voltages above VDD at fast_hot are N1 at turn-on (see Device voltages). The testbench reads the P side only, and N1 of the N side reaches 1.62 V in the same run.
 
 ## Device voltages
 
 The testbench benches/blocks/switches_stress.sp holds every terminal pair of every device to 1.65 V, the VGS limit of the thin-oxide devices at 125 C in section 2.1 of the SG13G2 Process Specification. It drives this block alone. The phases come from pulse sources through 200 ohm with 0.15 ns edges, timed as the clock generator's at tt, SEL comes through 1 kohm, and the inputs come through 2 kohm. The block is loaded with 2.52 pF of cap_cmim a side and the OTA stand-in of switches_tran.sp. The run starts in hold and then has five track periods: INP at VCM - 0.25 V with INN at VCM + 0.25 V, the reverse, and SEL = 01, 10 and 11. Every switch therefore turns on and off at both ends of the input range. For each of the 86 devices of the schematic the testbench takes the largest of the six voltages between drain, gate, source and bulk over the whole run, from the inner nets probed as in the schematic. It prints the largest as max_device_v, the largest of each kind of pair, and an echo line that names the device and pair.
 
+The four bootstrap devices that reach the boosted gate stand in isolated p-wells, and the testbench reads their bulks from the same nets as the schematic.
+
+| Device | Terminals (d g s) | Bulk | Reason |
+|---|---|---|---|
+| MS | OUT G IN | IN | the gate sees the boost voltage, not VDD plus the input |
+| MN3 | X G IN | X | a well on IN would forward-bias the drain on X while MN1 grounds it |
+| MN8 | P G X | X | shares the well of MN3 |
+| MN7 | G VDD N1 | N1 | the drain on G sees G - N1 |
+
 The figures below come from `signoff run signoff/halsh_switches.toml`, on the extracted netlist of the layout.
 
 | Figure (V) | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Any pair, max_device_v (limit 1.65) | 1.93 | 1.77 | 1.77 | 2.08 |
-| Gate to drain or source, max_vgs_v | 1.46 | 1.26 | 1.27 | 1.52 |
-| Drain to source, max_vds_v | 1.46 | 1.28 | 1.27 | 1.56 |
-| Gate to bulk, max_vgb_v | 1.93 | 1.77 | 1.77 | 2.08 |
-| Drain or source to bulk, max_vjb_v | 1.93 | 1.77 | 1.77 | 2.08 |
-| MN7 drain to source, boot_mn7_vds_v | 1.20 | 1.20 | 1.15 | 1.23 |
+| Any pair, max_device_v (limit 1.65) | 1.46 | 1.31 | 1.31 | 1.56 |
+| Gate to drain or source, max_vgs_v | 1.38 | 1.31 | 1.31 | 1.50 |
+| Drain to source, max_vds_v | 1.46 | 1.30 | 1.30 | 1.56 |
+| Gate to bulk, max_vgb_v | 1.38 | 1.25 | 1.24 | 1.50 |
+| Drain or source to bulk, max_vjb_v | 1.38 | 1.30 | 1.30 | 1.50 |
+| MN7 drain to source, boot_mn7_vds_v | 1.13 | 1.14 | 1.08 | 1.13 |
 
-At every corner the worst pair is the gate to bulk of the main switch XMS of XBSP. The gates of MS, MN3 and MN8 sit on the boosted net G, which reaches VDD plus the input while the switch is on. Their channels are inverted and follow the input, so the oxide itself sees about VDD, but the gate-to-bulk pair exceeds 1.65 V at every corner. The drain of MN7 is on the same net, so its drain-to-bulk junction sees the same value. The row device_voltage keeps its 1.65 V limit and fails at every corner for this reason alone, and the bootstrap is not changed for it. The well of MP2 and MP4 (Y) also rises to about VDD plus the input against the substrate. That junction is no terminal pair of a device in the netlist, so it is not measured.
+At tt and fast_hot the worst pair is XMN1 of the SEL = 01 decode gate, from drain to source. When SEL steps from 01 to 10 while PH1 is low, S1B and SEL0 fall together and their gate charge pulls the floating stack nodes of that NAND3 below VSS until the junction clamps them at about -0.3 V. On the schematic it reaches 1.62 V at fast_hot (`signoff sim signoff/halsh_switches.toml stress --corner fast_hot --schematic`), 31 mV inside the limit. At slow_cold and slow_hot the worst pair is MN10 of a bootstrap, whose drain N1 is lifted above VDD at turn-on (see below).
 
-Every other pair stays below 1.65 V. The closest is XMN1 of the SEL = 01 decode gate, with 1.56 V at fast_hot (1.63 V on the schematic, from `signoff sim signoff/halsh_switches.toml stress --corner fast_hot --schematic`). When SEL steps from 01 to 10 while PH1 is low, S1B and SEL0 fall together and their gate charge pulls the floating stack nodes of that NAND3 below VSS until the junction clamps them at about -0.3 V. The next is N1 of the bootstrap at turn-on, which the rising gate lifts above VDD through MN7 and about 2.3 fF of wiring between G and N1 (1.46 V at tt on XMN10 of XBSN). MN7 itself stays within VDD + 0.12 V from drain to source.
+The gate of MS, MN3 and MN8 now sees at most the boost voltage against its bulk, 1.19 V for MS and 1.22 V for MN8 at fast_hot, and the drain of MN7 sees G - N1, 1.13 V. Before the wells were drawn, all four bulks were the substrate, and the gate-to-bulk pair of MS reached 1.93 V at tt and 2.08 V at fast_hot.
+
+The wells form junctions with the deep n-well on VDD, which the netlist does not hold. From the same run, the IN well stays between 0.20 and 0.95 V and the X well between -0.03 and 0.91 V, both reverse-biased. N1 floats while MN10 is off, so the N1 well follows the rising gate through the drain junction of MN7 and stays above VDD for most of the track phase. It reaches 1.47 V at fast_hot and 1.30 V at slow_cold, up to 0.22 V above VDD. In the tracking testbench, with the clock generator's edges, N1 reaches 1.62 V at fast_hot and is still 1.48 V at the end of the track phase, so MN10 of XBSN sees up to 1.62 V from drain to source there. Note that the well capacitance to the deep n-well, which the netlist does not hold, keeps N1 closer to VDD than the simulation shows.
+
+The drain junction of MS on SIG is forward-biased whenever the input is above SIG while the switch is off. When the input steps by 0.5 V in hold, it reaches 0.58 V at fast_hot, and the input then draws 18 nA (14 nA at slow_hot, 0.2 nA at tt). The vertical parasitic NPN formed by the drain, the well and the deep n-well is not modelled.
+
+The well of MP2 and MP4 (Y) also rises to about VDD plus the input against the substrate. That junction is no terminal pair of a device in the netlist, so it is not measured.
 
 ## Layout
 
 The cell is drawn by layout/halsh_switches.tcl from the kit's generators and is built with `make layout LAYOUT_CELLS=halsh_switches`. Devices sit in six rows, from the bottom: the hold, short and test-mux NMOS, their PMOS, the bootstrap NMOS with the bottom-plate switches, MP2 and MP4 in one NWell island on Y a side, the select, decode and release NMOS, and their PMOS. Every switch of the INP and SIGP side is the mirror image of its INN and SIGN twin about the vertical axis, and the output short sits on the axis. Each boost capacitor stands beside its own bootstrap devices at the outer edge, level with them.
 
-Each device has its gate contacts on top. Gates are strapped up in Metal2 to one Metal3 track per net in the band above the row, and drains and sources are strapped down to the band below. A net used in more than one band gets a vertical Metal4 trunk. Shared nets run in the middle, P-side nets to the left and N-side nets to the right. The bottom plate of each capacitor reaches its trunk through a Metal5 tab, and the top plate comes down from TopMetal1 through TopVia1 to a Metal5 pad. A substrate tie runs under every NMOS row and an NWell tap under every PMOS row, so every N+ area is within about 3 um of a tie. The ports are labelled on Metal4 or Metal3 in the schematic's order.
+In the bootstrap row the bottom-plate switches, MN9, MN1 and MN10 sit on the substrate near the axis, and MS, MN3 with MN8, and MN7 stand in three isolated p-wells at the outer end of each side, with the Y island above MS. Each well is a hole in one NWell ring over a deep n-well (nBuLay), and has its own p-tap strip below its devices, strapped to the well's net like a source. An n-tap along the top of the ring ties the ring and the deep n-well to VDD through the gate band. Magic writes nBuLay over every n-tap that touches the deep n-well, so this tap is kept inside it. The spacings below set the row.
+
+| Spacing (um) | Drawn | Rule of the kit's deck |
+|---|---|---|
+| p-tap or device active to the NWell hole | 0.45 | nmosi.c, 0.39 |
+| Active in the well to the nBuLay edge | 1.30 | nmosi.b, 1.24 |
+| NWell ring over nBuLay | 0.85 | nmosi.d, 0.62 |
+| NWell between two wells | 0.80 | NW.a, 0.62 |
+| nBuLay to substrate N+ active | 1.70 | NBL.e, 1.00 |
+| nBuLay to the substrate tie | 0.70 | NBL.f, 0.50 |
+| NWell to the substrate tie | 0.30 | NW.f, 0.24 |
+
+Each device has its gate contacts on top. Gates are strapped up in Metal2 to one Metal3 track per net in the band above the row, and drains and sources are strapped down to the band below. A net used in more than one band gets a vertical Metal4 trunk. Shared nets run in the middle, P-side nets to the left and N-side nets to the right. The bottom plate of each capacitor reaches its trunk through a Metal5 tab, and the top plate comes down from TopMetal1 through TopVia1 to a Metal5 pad. A substrate tie runs under every NMOS row outside the isolated wells and an NWell tap under every PMOS row, so every N+ area is within about 3 um of a tie. The ports are labelled on Metal4 or Metal3 in the schematic's order.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 71.6 x 91.6 um | the GDS written by `make layout` |
-| Area, halsh_switches.area_um2 | 6556 um2 | `signoff run signoff/halsh_switches.toml` |
+| Size | 88.5 x 91.6 um | the GDS written by `make layout` |
+| Area, halsh_switches.area_um2 | 8103 um2 | `signoff run signoff/halsh_switches.toml` |
 | DRC, kit deck | no violation | same run |
 | LVS | 88 devices and 22 ports match | same run |
-| Wiring, halsh_switches.wiring_fF | 606 fF | same run |
-| Wiring on SIGP, SIGN | 43 fF | extracted netlist of the same run |
+| Wiring, halsh_switches.wiring_fF | 616 fF | same run |
+| Wiring on SIGP, SIGN | 41 fF | extracted netlist of the same run |
 | Wiring on SUMP, SUMN | 7 fF | same netlist |
-| Wiring on the boosted gate G | 12 fF | same netlist |
+| Wiring on the boosted gate G | 14 fF | same netlist |
 
-The planted fault tests/faults/switches_no_substrate_ties.patch leaves the substrate ties out, and the same run reports it through rule LU.b of the kit's deck. The area is above what the rows need, because the band heights are set by the number of nets, and the corners beside the hold and logic rows are empty.
+The planted fault tests/faults/switches_no_substrate_ties.patch leaves the substrate ties out, and the same run reports it through rule LU.b of the kit's deck. The deck counts the p-taps inside the isolated wells as ties, so the fault is reported in the hold and logic rows only (31 N+ areas). The area is above what the rows need, because the band heights are set by the number of nets, and the corners beside the hold and logic rows are empty. The isolated wells widen the bootstrap row to 48 um and the cell by 17 um.
 
 The following failures were met while drawing.
 
@@ -123,3 +154,5 @@ The first bootstrap drove the boost capacitor's bottom plate to -0.3 V at turn-o
 At turn-off, MN10 pulled N1 down faster than the boosted gate could follow, so MN7 saw 1.53 V from drain to source at tt. A wide MN7 (4 um) over a narrow MN10 (0.5 um) brought this to 1.32 V at tt and 1.30 V at slow_cold. The residual is set by the input level plus a threshold while the gate is still boosted, and only a different discharge path for the gate would remove it.
 
 In the first decode check, SIG was read at the PH1A edge itself and showed 5 to 6 mV from VCM in the SEL = 01 period. That was the bottom-plate charge injection passing through the capacitor before the mux settled it, not a wrong path, and the testbench now reads SIG 0.5 ns ahead of the edge.
+
+With every bootstrap bulk on the substrate, the row device_voltage failed at every corner (1.93 V at tt, 2.08 V at fast_hot), because the gates of MS, MN3 and MN8 and the drain of MN7 rise to VDD plus the input against the substrate. These devices now stand in isolated p-wells. The first version put MN3 in the well of MS on IN. MN1 grounds X while the switch is off, so the drain of MN3 forward-biased that well by the input voltage, and the input drew 53 uA at fast_hot. MN3 now shares the well of MN8 on X, and the input draws at most 18 nA in hold.
