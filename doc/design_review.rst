@@ -120,11 +120,17 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        contributor_N_uv) at every corner; the extracted total in the whole run keeps 10 % margin.
    * - Q4
      - The bootstrapped switch's MN7 sees up to 0.22 V over VDD drain to source at turn-off. The
-       SG13G2 Process Specification, section 2.1, allows 1.65 V on the thin-oxide devices.
+       SG13G2 Process Specification, section 2.1, allows 1.65 V on the thin-oxide devices. Held to
+       every terminal pair, the first layout read up to 2.08 V at fast_hot: the boosted gate of the
+       main device, MN3 and MN8 against their bulk on the substrate, and MN7's drain on the boosted
+       gate against the substrate.
      - Reliability
-     - Every terminal pair of every device in halsh_switches is held to 1.65 V.
-     - The block bench switches_stress prints max_device_v at every corner, held by a row of
-       signoff/halsh_switches.toml.
+     - The main device, MN3, MN8 and MN7 sit in isolated p-wells over the deep n-well, each well on
+       the device's own low-side node (IN, X, X and N1). The largest terminal pair is then 1.56 V at
+       fast_hot (a select NAND's drain to source), 1.31 V at slow_cold, and the main device's
+       on-resistance spread falls from 24 % to 1.1 % at slow_cold.
+     - The block bench switches_stress prints max_device_v at every corner, held at 1.65 V by the row
+       device_voltage of ``signoff run signoff/halsh_switches.toml``, on the extracted layout.
    * - Q5
      - Start-up was shown on a 100 ns supply ramp only, and a constant-gm core can stay at zero
        current on a slow ramp.

@@ -145,7 +145,7 @@ The following failures were met while drawing.
 - The tap via of each Y island came 0.2 um from the drain strap of MP4 (M2.b). The islands were widened by 0.2 um.
 - The operating point of the stress testbench failed, because the run starts in hold, where the summing nodes float. 1 Gohm from each summing node to VCMI gives it a solution.
 
-The on-resistance and tracking testbenches (switches_ron.sp, switches_tran.sp) were not run on the extracted netlist, and the whole-circuit benches still simulate this block's schematic.
+The on-resistance and tracking testbenches (switches_ron.sp, switches_tran.sp) were not run on the extracted netlist. The whole-circuit benches simulate this block from its extracted layout, with its parallel fingers merged by `make extracted`.
 
 ## Problems met
 

@@ -39,4 +39,4 @@ With 10 mismatch samples at tt the step spans 0.491 to 0.521 mV (σ 1.9 %) and I
 
 ## Open problems
 
-- The step moves by up to ±7.8 % at the process and temperature combinations that the three corners do not cover (see halsh_bias).
+- The step moves by up to ±7.8 % at the process and temperature combinations that the sign-off corners do not cover (see halsh_bias), and by more where the passives' corner opposes the transistors'. At the crossings (`make crossings`, doc/crossings.md) it spans 0.429 mV (ff with wcs passives, −20 °C) to 0.576 mV (ss with bcs passives, 85 °C), −14 % to +15 % from the nominal 0.5 mV. The trim_step row (at most 0.8 mV) holds there, but the production trim, which assumes 0.5 mV, then leaves 15 % of the corrected offset on top of the s/2 quantisation. With the untrimmed offsets of the whole run (at most 1.9 mV) that adds under 0.3 mV.
