@@ -166,12 +166,20 @@ proc gate_p {name a b c yb y} {
         [list ${name}p4 pmos 2 0.13 1 $yb [list $y VDD]]]
 }
 
+# Decode gates: name, inputs, outputs
+set decodes {
+    {din PH1 S1B S0B ENINB ENIN}
+    {dcm PH1 S1B SEL0 ENCMB ENCM}
+    {drp PH1 SEL1 S0B ENRPB ENRP}
+    {drn PH1 SEL1 SEL0 ENRNB ENRN}
+}
+
 set logic_n [list \
     {msn1 nmos 0.5 0.13 1 SEL1 {S1B VSS}} \
     {msn0 nmos 0.5 0.13 1 SEL0 {S0B VSS}}]
-set logic_n [concat $logic_n \
-    [gate_n din PH1 S1B S0B ENINB ENIN] [gate_n dcm PH1 S1B SEL0 ENCMB ENCM] \
-    [gate_n drp PH1 SEL1 S0B ENRPB ENRP] [gate_n drn PH1 SEL1 SEL0 ENRNB ENRN]]
+foreach decode $decodes {
+    set logic_n [concat $logic_n [gate_n {*}$decode]]
+}
 lappend logic_n \
     {men1 nmos 0.5 0.5 1 ENIN {END1 VSS}} \
     {men2 nmos 0.5 0.5 1 END1 {END2 VSS}} \
@@ -183,9 +191,9 @@ set logic_p [list \
     {bsp.mp5 pmos 0.5 0.13 1 ENIN {bsp.p VDD}} \
     {msp1 pmos 1 0.13 1 SEL1 {S1B VDD}} \
     {msp0 pmos 1 0.13 1 SEL0 {S0B VDD}}]
-set logic_p [concat $logic_p \
-    [gate_p din PH1 S1B S0B ENINB ENIN] [gate_p dcm PH1 S1B SEL0 ENCMB ENCM] \
-    [gate_p drp PH1 SEL1 S0B ENRPB ENRP] [gate_p drn PH1 SEL1 SEL0 ENRNB ENRN]]
+foreach decode $decodes {
+    set logic_p [concat $logic_p [gate_p {*}$decode]]
+}
 lappend logic_p \
     {mep1 pmos 1 0.5 1 ENIN {END1 VDD}} \
     {mep2 pmos 1 0.5 1 END1 {END2 VDD}} \
