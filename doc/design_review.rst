@@ -39,13 +39,13 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        s = 2·I_unit/(β·gm1). A 100 nA unit would give 1.25 mV, over the 0.8 mV limit.
      - Breaks the step requirement
      - I_unit = s·β·gm1/2, about 65 nA for s = 0.5 mV. Locked row trim_step.
-     - The trim bench at tt, slow_cold and fast_hot.
+     - The trim bench at every corner.
    * - R4
      - Mismatch is per device, so a pair differs by √2 more, and the sinks and loads add their own
        share. At 20 µm² the output σ is 3.3 to 4.4 mV and the ±7.75 mV range covers under 2.4 σ.
      - Blocks offset_trimmed
      - Input pair WL ≥ 40 µm², loads ≥ 60 µm², sinks ≥ 150 µm², for an output σ ≤ 1.8 mV.
-     - The offset bench, which prints untrimmed_mv for 10 samples at 3 corners, and offset_trimmed.
+     - The offset bench, which prints untrimmed_mv for 10 samples at each corner, and offset_trimmed.
    * - R5
      - The noise budget did not close at fast_hot. The excess factor is about 3.3, the frozen
        charge gives 2kT/(β·Cs), and the bcs corner shrinks Cs.
@@ -97,13 +97,14 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        SFDR 91.2 dB and gain error 0.055 % instead of 0.067 % at slow_hot (schematic core,
        ``signoff sim signoff/halsh.toml stability|sfdr|gain --corner slow_hot``).
      - The stability bench prints dc_edge_db (the worse of dc_edge_upper_db and dc_edge_lower_db)
-       at every corner; every row is held at slow_hot in ``signoff run signoff/halsh.toml``.
+       at every corner; every row is held at slow_hot in ``signoff run signoff/halsh.toml``. On the
+       extracted core SFDR is 91.1 dB and the gain error 0.021 % at slow_hot.
    * - Q2
      - Each boost amplifier closes a local loop around its cascode, and its stability was not
        shown. A boost loop near its margin makes a slow doublet in the settling.
      - Unshown requirement
-     - None needed: both boost loops have 63 to 65° of margin at 18 to 21 MHz (schematic core,
-       slow_hot and slow_cold).
+     - None needed: on the extracted core the worse boost loop has 58.0° (fast_hot) to 62.9° of
+       margin (the whole run of ``signoff run signoff/halsh.toml`` whose figures are in the README).
      - The stability bench breaks each boost loop at its cascode gate (double injection at the
        hold operating point) and prints pm_boost_deg, the worse side, at every corner. The row
        pm_boost of signoff/halsh.toml holds it at 55° or more.
@@ -117,7 +118,8 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        91 µV and the total from 130 µV to 119 µV (schematic core,
        ``signoff sim signoff/halsh.toml noise --corner fast_hot``).
      - The noise bench prints its five largest devices above 1 kHz (contributor lines and
-       contributor_N_uv) at every corner; the extracted total in the whole run keeps 10 % margin.
+       contributor_N_uv) at every corner. On the extracted core the total is 118.1 µV at fast_hot,
+       21 % inside the limit (the whole run whose figures are in the README).
    * - Q4
      - The bootstrapped switch's MN7 sees up to 0.22 V over VDD drain to source at turn-off. The
        SG13G2 Process Specification, section 2.1, allows 1.65 V on the thin-oxide devices. Held to

@@ -109,9 +109,10 @@ Process Specification, section 2.1), and the main device's body effect is gone.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/halsh.toml` at commit 5a496da, on this machine
-with 8 cores, beside the three drawn cells' own sign-off runs (978 s of wall time for the four runs).
-tools/datasheet.py writes the row and CPU tables from that run's report and logs. The run ended SIGNOFF
+The figures below come from the whole `signoff run signoff/halsh.toml` of one `.ci/run` on a fresh
+clone at commit c911aac, with an empty HOME, on this machine with 8 cores. That CI run took 1125 s of
+wall time, with the three drawn cells' own sign-off runs beside the whole circuit. tools/datasheet.py
+writes the row and CPU tables from the run's report and logs. The run ended SIGNOFF
 OPEN, with every row that has a bench met and the rows of the controller and the model open. Each row
 is judged at the four corners, and the offset rows over 10 fixed-seed mismatch samples at each of them.
 The OTA, the switches and the capacitor array are simulated from their extracted layouts (capacitance
@@ -186,25 +187,25 @@ From `make switches` (the switches_ron testbench on the schematic at ss, -20 °C
 ### CPU cost of the benches
 
 CPU seconds are ngspice's own analysis time, summed over every deck of the bench at every corner and
-sample of the same run. Time points are the accepted transient steps. The whole run takes 116 CPU
+sample of the same run. Time points are the accepted transient steps. The whole run takes 133 CPU
 minutes, over the plan's 90-minute budget: slow_hot adds a quarter, and the extracted cells cost more
 per time point than the schematics even with their fingers merged. An earlier run with the OTA and the
 capacitor array extracted without the merge, and the switches still a schematic, took 174 CPU minutes.
-<<CI>>
+The whole `.ci/run` stays within 30 minutes of wall time on 8 cores (1125 s in the run above).
 
 | Bench | Runs | CPU seconds | Time points |
 |---|---|---|---|
-| droop | 4 | 90 | 19480 |
-| gain | 4 | 138 | 29334 |
-| hold | 4 | 367 | 63079 |
-| noise | 4 | 361 | 113552 |
-| offset | 40 | 3023 | 708615 |
-| settle | 4 | 207 | 50534 |
-| sfdr | 4 | 882 | 205170 |
-| stability | 4 | 1244 | 341195 |
-| startup | 4 | 409 | 74560 |
-| trim | 4 | 210 | 51323 |
-| all | | 6930 (115.5 minutes) | |
+| droop | 4 | 116 | 19480 |
+| gain | 4 | 150 | 29334 |
+| hold | 4 | 425 | 63079 |
+| noise | 4 | 466 | 113552 |
+| offset | 40 | 3293 | 708615 |
+| settle | 4 | 220 | 50534 |
+| sfdr | 4 | 1085 | 205170 |
+| stability | 4 | 1478 | 341195 |
+| startup | 4 | 482 | 74560 |
+| trim | 4 | 259 | 51323 |
+| all | | 7975 (132.9 minutes) | |
 
 ## Checks not written
 
