@@ -41,7 +41,8 @@ def test_continuation_lines_are_joined():
 
 @pytest.mark.parametrize("line", ["X0 D G S VSS sg13_lv_nmos w=5x l=0.5u",
                                   "X0 D G S VSS sg13_lv_nmos l=0.5u",
-                                  "X0 D G S VSS sg13_lv_nmos w=5u l"])
+                                  "X0 D G S VSS sg13_lv_nmos w=5u l",
+                                  "X0 D G S VSS sg13_lv_nmos w=5u l=0.5u m=2"])
 def test_garbled_devices_fail(line):
     with pytest.raises(FingerError):
         merge(line + "\n")

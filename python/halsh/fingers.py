@@ -5,6 +5,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+0-9.eE]+?)([fpnum]?)$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+KNOWN = set(SUMMED) | {"l", "ng", "pre_layout"}
 
 
 class FingerError(ValueError):
@@ -64,6 +65,9 @@ def merge(text):
         for key in ("w", "l"):
             if key not in parameters:
                 raise FingerError(f"{name} has no {key}=")
+        unknown = set(parameters) - KNOWN
+        if unknown:
+            raise FingerError(f"{name} has parameters that a merge would drop: {', '.join(sorted(unknown))}")
         key = (model, value(parameters["l"]), gate, bulk, frozenset((drain, source)),
                parameters.get("pre_layout", ""))
         if key not in groups:
