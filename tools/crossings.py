@@ -12,6 +12,8 @@ OUT = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "crossings.md"
 WORKERS = 4
 NOMINAL_STEP = 0.5
+STEP_LIMIT = 0.8
+STEP_BUDGET = 0.05
 
 CROSSINGS = [
     ("fast_hot_low", "ff, 1.08 V, 85 °C, bcs"),
@@ -57,9 +59,9 @@ def run(bench, corner):
 
 
 def main():
-    jobs = [(block, bench, shown, corner, about) for block, bench, shown in BENCHES for corner, about in CROSSINGS]
+    jobs = [(bench, corner) for _, bench, _ in BENCHES for corner, _ in CROSSINGS]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda job: run(job[1], job[3]), jobs))
+        results = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
 
     lines = ["# Crossings", "",
              "Each block's shortest testbench was run once at the crossings that the operating ranges allow beyond "
@@ -71,25 +73,25 @@ def main():
              "| Crossing | Process, supply, temperature, passives |", "|---|---|"]
     lines += [f"| {corner} | {about} |" for corner, about in CROSSINGS]
     failures = []
-    for index, (block, bench, shown) in enumerate(BENCHES):
+    for block, bench, shown in BENCHES:
         lines += ["", f"## {block} ({bench})", "", "| Crossing | " + " | ".join(shown) + " |",
                   "|---|" + "---|" * len(shown)]
-        for offset, (corner, _) in enumerate(CROSSINGS):
-            command, code, figures, rows, tail = results[index * len(CROSSINGS) + offset]
+        for corner, _ in CROSSINGS:
+            command, code, figures, rows, tail = results[(bench, corner)]
             lines.append(f"| {corner} | " + " | ".join(figures.get(name, "none") for name in shown) + " |")
             unmet = [row for row in rows if ", met" not in row]
             if code != 0 or unmet or not figures:
                 failures.append((bench, corner, command, code, unmet or tail))
         lines += ["", f"Command: `signoff sim {CONFIG} {bench} --corner CROSSING`."]
-    steps = [float(results[index * len(CROSSINGS) + offset][2].get("step_mv", "nan"))
-             for index, (_, bench, _) in enumerate(BENCHES) if bench == "trimdac_dc"
-             for offset in range(len(CROSSINGS))]
+    steps = [float(results[("trimdac_dc", corner)][2].get("step_mv", "nan")) for corner, _ in CROSSINGS]
+    row = "holds" if max(steps) <= STEP_LIMIT else "does not hold"
+    budget = "holds" if max(abs(step / NOMINAL_STEP - 1) for step in steps) <= STEP_BUDGET else "does not"
     lines += ["", "## Trim step", "",
               f"The trim step ranges from {min(steps):.3f} to {max(steps):.3f} mV over the crossings, "
               f"{100 * (min(steps) / NOMINAL_STEP - 1):+.0f} % to {100 * (max(steps) / NOMINAL_STEP - 1):+.0f} % "
               f"from the nominal {NOMINAL_STEP} mV that the production trim assumes. The trim_step row "
-              "(at most 0.8 mV) holds, but the plan's budget of ±5 % does not: the residual after trim grows by "
-              "that fraction of the offset being corrected."]
+              f"(at most {STEP_LIMIT} mV) {row}, and the plan's budget of ±{100 * STEP_BUDGET:.0f} % {budget}. "
+              "The residual after trim grows by the step's error times the offset being corrected."]
     lines += ["", "## Failures", ""]
     if failures:
         for bench, corner, command, code, detail in failures:

@@ -106,11 +106,11 @@ def main(argv):
     import pathlib
 
     source, target = pathlib.Path(argv[1]), pathlib.Path(argv[2])
-    text = merge(source.read_text())
+    extracted = source.read_text()
+    text = merge(extracted)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(f"* {source.stem}: parallel fingers merged by halsh.fingers from {source}\n" + text)
-    before = sum(1 for line in joined_lines(source.read_text()) if device(line))
-    after = sum(1 for line in joined_lines(text) if device(line))
+    before, after = (sum(1 for line in joined_lines(netlist) if device(line)) for netlist in (extracted, text))
     print(f"wrote {target}: {before} MOS fingers as {after} devices")
 
 

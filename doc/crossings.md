@@ -84,7 +84,7 @@ Command: `signoff sim benches/blocks/crossings.toml trimdac_dc --corner CROSSING
 
 ## Trim step
 
-The trim step ranges from 0.429 to 0.576 mV over the crossings, -14 % to +15 % from the nominal 0.5 mV that the production trim assumes. The trim_step row (at most 0.8 mV) holds, but the plan's budget of ±5 % does not: the residual after trim grows by that fraction of the offset being corrected.
+The trim step ranges from 0.429 to 0.576 mV over the crossings, -14 % to +15 % from the nominal 0.5 mV that the production trim assumes. The trim_step row (at most 0.8 mV) holds, and the plan's budget of ±5 % does not. The residual after trim grows by the step's error times the offset being corrected.
 
 ## Failures
 
