@@ -5,7 +5,7 @@ BENCH ?= hold
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test sim signoff blocks switches crossings cases layout extracted pictures clean
+.PHONY: all build test sim signoff datasheet blocks switches crossings cases layout extracted pictures clean
 
 all: test
 
@@ -19,8 +19,16 @@ test: build
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# The datasheet names the commit that the whole run was made on.
 signoff:
+	mkdir -p build/signoff
+	git describe --always --dirty --abbrev=12 > build/signoff/$(basename $(notdir $(CONFIG))).commit
 	signoff run $(CONFIG)
+
+# doc/datasheet.md and its plots from the last whole run (BUILD=path/to/build for a run made elsewhere)
+BUILD ?= build
+datasheet:
+	$(PYTHON) tools/datasheet.py --build $(BUILD)
 
 BLOCKS = benches/blocks/blocks.toml
 BLOCK_BENCHES = bias_op bias_ramp bias_startup caps_ac clkgen_timing ota_ac ota_fold ota_start ota_tran \
@@ -38,8 +46,8 @@ switches:
 crossings:
 	$(PYTHON) tools/crossings.py
 
-# drawn cells, from their Magic scripts into build/layout
-LAYOUT_CELLS ?= halsh_caps halsh_switches halsh_ota
+# drawn cells, from their Magic scripts into build/layout, and the floorplan of the three as halsh_core
+LAYOUT_CELLS ?= halsh_caps halsh_switches halsh_ota halsh_core
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

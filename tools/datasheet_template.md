@@ -1,0 +1,127 @@
+# halsh track-and-hold
+
+halsh is a fully differential track-and-hold for IHP SG13G2. It sits between the programmable-gain
+stage and the 12-bit SAR ADC of a multichannel biopotential front end, and holds a 1 Vpp differential
+input at 1 MS/s for the ADC's capacitor DAC. It uses sg13_lv devices only, runs from one supply of
+1.08 to 1.32 V and from −20 to 85 °C, and has a test mode through which a production tester reads the
+offset and the gain and sets the offset trim.
+
+Each side samples onto 2.52 pF of cap_cmim by bottom-plate sampling. The summing-node switch opens on an
+advanced phase (PH1A) before the bootstrapped input switch, so the sample instant does not depend on the
+signal. In hold each capacitor is flipped around a folded-cascode OTA with gain-boosted cascodes and
+switched-capacitor common-mode feedback, so the gain is 1/(1 + 1/(Aβ)) and does not depend on capacitor
+matching. A 5-bit current-steering DAC injects the offset trim into the OTA's folding nodes.
+
+$run_line
+
+## Block diagram
+
+```
+ INP,INN ─2k─┐                                               ┌─ OUTP ─ 2 pF (ADC)
+ REFP,REFN ──┤ switches   SIGP,SIGN ┌──────┐ SUMP,SUMN ┌─────┴────┐
+ VCM ────────┤ bootstrap ───────────┤ caps ├───────────┤ ota+cmfb │  2 pF OUTP–OUTN (in caps)
+ SEL1,SEL0 ──┤ test mux  ◄── OUTP,N └──────┘           └─────┬────┘
+             └──▲──────┘                        FOLDP,FOLDN ▲ └─ OUTN ─ 2 pF (ADC)
+ CLK ─► clkgen ─┘ PH1 PH1A PH2 (+ inverses) ──► ota (CMFB)   │
+ TRIM4..0 ─────────────────────────────────────────► trimdac ┘
+ bias: constant-gm core, start-up, VCM = VDD/2, VCMI = VDD/4 ──► every block
+ halsh_ctrl (sg13g2_stdcell): CLK RST_N TEST ─► SEL1,SEL0 BUSY
+```
+
+| Block | Contents |
+|---|---|
+| halsh_bias | constant-gm core on an rppd resistor with a start-up branch, cascode and trim biases, VCM and VCMI divider |
+| halsh_ota | folded cascode with a PMOS input pair, gain-boosted NMOS cascodes, two-pair switched-capacitor CMFB |
+| halsh_clkgen | non-overlapping PH1, PH1A and PH2 with their inverses from CLK |
+| halsh_switches | bootstrapped input switches, bottom-plate switches, hold switches, output short, test multiplexer |
+| halsh_caps | 4 × 4 common-centroid cap_cmim sampling array with a dummy ring, 2 pF output capacitor between OUTP and OUTN |
+| halsh_trimdac | 31 PMOS unit sources in binary groups, steered between FOLDP and FOLDN |
+| halsh_ctrl | production test sequencer in standard cells |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | input | differential input, 1 Vpp about VCM, from a 2 kΩ source each |
+| REFP, REFN | input | test reference, REFP − REFN = 0.4 V about VCM |
+| CLK | input | 1 MHz master clock, 50 % duty, high is track, low is hold |
+| SEL1, SEL0 | input | 00 input, 01 shorted input (both sides to VCM), 10 +reference, 11 −reference |
+| TRIM4..TRIM0 | input | offset trim code, TRIM4 the MSB |
+| OUTP, OUTN | output | held differential output, common mode VCM, for 2 pF a side |
+| VCM | output | VDD/2, decoupled on chip |
+
+The controller halsh_ctrl is a separate standard-cell block. Its SEL outputs drive SEL1 and SEL0.
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | input | the same 1 MHz clock, rising edge active |
+| RST_N | input | asynchronous reset, active low |
+| TEST | input | a rising edge starts the test sequence |
+| SEL1, SEL0 | output | input selection for halsh_top |
+| BUSY | output | high while the sequence runs |
+
+## Timing
+
+| Phase | High during | Timing |
+|---|---|---|
+| PH1 | track | falls 1 to 4 ns after CLK falls |
+| PH1A | track | falls 0.5 to 3 ns before PH1, which is the sample instant |
+| PH2 | hold | rises 0.5 to 3 ns after PH1 falls, falls before PH1 and PH1A rise |
+
+The held value is valid 450 ns after CLK falls, 50 ns before the next track starts. SEL must be stable
+from 100 ns before CLK falls until PH1 has fallen, so the controller changes it on CLK rising only.
+
+The output moves by (code − 15.5)·s with the trim code, where s is the trim step, so no code gives
+exactly zero. The test sequence holds TRIM at 16 while it runs.
+
+## Test mode
+
+On a rising TEST, synchronised by two flip-flops, the controller sets SEL to 01 for 8 samples, 10 for 8
+and 11 for 8, then back to 00, with BUSY high throughout. A group is the 8 samples held at the 8 CLK
+falls after its SEL change. The trim procedure (python/halsh/trim.py) turns the three group means
+into offset = mean(short) − (16 − 15.5)·s, gain = (mean(+) − mean(−))/(2 × 0.4 V) and
+code = clamp(floor(16 − mean(short)/s + 0.5), 0, 31), with the nominal s = 0.5 mV. RST_N low returns
+SEL to 00 within one period, and TEST falling returns it within three.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply VDD | 1.08 to 1.32 V |
+| Temperature | −20 to 85 °C |
+| Input | 1 Vpp differential, common mode VCM ± 50 mV, 2 kΩ source each side |
+| Load | 2 pF each output to ground |
+| Clock | 1 MHz, 50 % duty |
+
+The results below are judged at four corners:
+
+$corner_table
+
+## Results
+
+$results_intro
+
+$results_table
+
+$results_notes
+
+## Controller
+
+$controller_text
+
+$controller_table
+
+## Area
+
+$area_text
+
+$area_table
+
+## Plots
+
+$plots
+
+The layouts of the drawn cells and of the floorplan:
+
+$layout_plots
