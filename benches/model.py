@@ -34,6 +34,7 @@ EDGE = 1e-9
 SINE_FREQUENCY = 468.75e3
 SINE_LEAD_IN = 2
 SINE_COUNT = 32
+SINE_PARTS = 2
 LONG_COUNT = 4096
 LONG_BIN = 1919
 LONG_GRID_NS = 1.0
@@ -70,22 +71,22 @@ write parameters.raw {saved}
 .end
 """
 
-SINE_DECK = """* halsh model sine run
+SINE_DECK = """* halsh model sine run {name}
 {head}
 .include {root}/benches/include/normal_mode.spice
 
 * 1 Vpp differential at 468.75 kHz through 2 kohm a side
-vinp inp_source 0 sin({{vdd/2}} 0.25 468.75k 0 0 0)
-vinn inn_source 0 sin({{vdd/2}} -0.25 468.75k 0 0 0)
+vinp inp_source 0 sin({{vdd/2}} {amplitude} 468.75k 0 0 0)
+vinn inn_source 0 sin({{vdd/2}} {negative} 468.75k 0 0 0)
 rinp inp_source inp 2k
 rinn inn_source inn 2k
 
 .control
 set num_threads=1
 save {saved}
-tran 1n 34.6u uic
+tran 1n {stop}u uic
 rusage time tranpoints
-write sine.raw {saved}
+write {name}.raw {saved}
 .endc
 .end
 """
@@ -165,11 +166,20 @@ def run_parameters(folder, vdd):
     return periods, read_single(folder / "parameters.raw")
 
 
-def run_sine(folder):
-    deck = folder / "sine.sp"
-    deck.write_text(SINE_DECK.format(head=head_text(folder), root=ROOT, saved=SAVED))
+def run_sine(folder, part):
+    """One part of the sfdr stimulus's 32 samples, each part after its own lead-in.
+
+    Each part covers 16 samples, 7.5 periods of the sine, so the second part is the first one's
+    stimulus inverted. The two run side by side to halve the bench's longest run.
+    """
+    name = f"sine_{part + 1}"
+    amplitude = 0.25 if part % 2 == 0 else -0.25
+    deck = folder / f"{name}.sp"
+    deck.write_text(SINE_DECK.format(name=name, head=head_text(folder), root=ROOT, saved=SAVED,
+                                     amplitude=amplitude, negative=-amplitude,
+                                     stop=SINE_LEAD_IN + SINE_COUNT // SINE_PARTS + 0.6))
     ngspice.run(deck, folder)
-    return read_single(folder / "sine.raw")
+    return read_single(folder / f"{name}.raw")
 
 
 def run_beta(folder):
@@ -301,13 +311,13 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     sampling = holdpoint.sampling_capacitance(holdpoint.cells(), os.environ.get("SIGNOFF_CAP"))
 
-    # transistor runs, two at a time
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # run the four transistor runs side by side, so that the bench takes about as long as its longest run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         parameter_run = pool.submit(run_parameters, folder, vdd)
-        sine_run = pool.submit(run_sine, folder)
+        sine_runs = [pool.submit(run_sine, folder, part) for part in range(SINE_PARTS)]
         beta_run = pool.submit(run_beta, folder)
         periods, parameter_plot = parameter_run.result()
-        sine_plot = sine_run.result()
+        sine_plots = [run.result() for run in sine_runs]
         beta = beta_run.result()
 
     # model parameters
@@ -319,7 +329,12 @@ def main():
           f"{1e12 * found['aperture_spread']:.1f} ps", file=sys.stderr)
 
     # transistor sine record
-    _, _, transistor, falls = held.bench_samples(sine_plot, vdd, SINE_LEAD_IN, SINE_COUNT, READ_DELAY)
+    transistor, falls = [], []
+    for part, plot in enumerate(sine_plots):
+        _, _, outputs, part_falls = held.bench_samples(plot, vdd, SINE_LEAD_IN, SINE_COUNT // SINE_PARTS, READ_DELAY)
+        transistor.append(outputs)
+        falls.append(part_falls)
+    transistor, falls = np.concatenate(transistor), np.concatenate(falls)
     clock_fall = float(np.mean(falls - np.round(falls / PERIOD - 0.5) * PERIOD))
 
     # model records: the same sine without noise, then a long one with noise

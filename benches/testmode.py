@@ -158,7 +158,10 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     ngspice.write_spiceinit(folder)
-    vvp = compile_controller(folder)
+    compiled = compile_controller(folder)
+
+    # ngspice lowercases the deck's text, so name the compiled controller from the run folder, where ngspice runs
+    vvp = compiled.name
 
     # run the test sequence with the controller in the loop and TRIM at the code in force
     print(f"test sequence with TRIM = {CODE_IN_FORCE}", file=sys.stderr)

@@ -50,12 +50,12 @@ The shorted and reference holds through the test mux read an offset of 15.6 µV 
 
 ## Model bench
 
-benches/model.py is a command bench that runs at tt only, because the specification compares the model with the transistors at the typical corner. It makes three ngspice runs of the whole circuit, two at a time, and two Icarus runs.
+benches/model.py is a command bench that runs at tt only, because the specification compares the model with the transistors at the typical corner. It makes four ngspice runs of the whole circuit side by side, and two Icarus runs.
 
 | Run | Contents |
 |---|---|
 | parameters | 24 periods: 3 lead-in, shorted input at TRIM = 16 and 0, +reference, −reference (two each), seven DC levels, six ramps. SEL and TRIM change 50 ns after CLK rises, the input 120 ns after CLK falls. |
-| sine | the sfdr bench's stimulus: 468.75 kHz, 1 Vpp differential through 2 kΩ a side, 32 held values after 2 lead-in periods |
+| sine_1, sine_2 | the sfdr bench's stimulus: 468.75 kHz, 1 Vpp differential through 2 kΩ a side, in two runs of 16 held values, each after 2 lead-in periods. 16 periods are 7.5 periods of the sine, so sine_2 runs the inverted sine and its values are samples 17 to 32 of the record. |
 | holdpoint and loop | the hold operating point at 2.75 µs and the two .ac runs that give β |
 | model_sine | the model on the same sine, noise off, input on a 0.1 ns grid |
 | model_long | 4096 held values at bin 1919 (468.51 kHz), noise on, input on a 1 ns grid |
@@ -64,17 +64,17 @@ The bench prints rms_error_mv (rms of model minus transistor held values over th
 
 ## Results
 
-From `signoff sim signoff/halsh.toml model --corner tt`, folder build/signoff/model_helper, with halsh_ota and halsh_switches from their merged extracted netlists.
+From `signoff sim signoff/halsh.toml model --corner tt`, folder build/signoff/model_split, with halsh_ota and halsh_switches from their merged extracted netlists.
 
 | Figure | Value | Limit |
 |---|---|---|
 | rms_error_mv | 0.0887 | at most 0.4 (model_agreement) |
 | max_error_mv | 0.126 | |
 | sfdr_4096_db | 99.66 | at least 72 (model_sfdr, stretch) |
-| transistor_sfdr_db | 103.04 | |
+| transistor_sfdr_db | 102.82 | |
 | ktc_uv | 62.7 | |
 
-ngspice took 514 s of analysis time (parameters 176 s, sine 234 s, holdpoint 103 s), and Icarus about 17 s.
+ngspice took 536 s of analysis time (parameters 161 s, sine_1 and sine_2 134 s each, holdpoint 106 s), and Icarus about 17 s. A single sine run of 32 values took 234 s and gave the same rms_error_mv, with transistor_sfdr_db 103.04.
 
 Almost all of the error is in phase with the input. The 2 kΩ source and the sampling network form a low-pass of about 7 ns, which delays the input and also lowers its amplitude by (ωτ)²/2, about 2.1e-4 at 469 kHz. The model's pure delay represents the first and not the second, so the model reads about 125 µV high at the peaks. What is left after the in-phase and quadrature parts are taken out is 1.6 µV rms.
 
