@@ -41,16 +41,6 @@ LONG_GRID_NS = 1.0
 FINE_GRID_NS = 0.1
 MODEL_SEED = 1
 
-HEAD = """.include {header}
-.include {netlist}
-.include {root}/benches/include/options.spice
-.include {root}/spice/halsh_core.spice
-.include {root}/spice/halsh_top.spice
-.include {root}/benches/include/harness.spice
-.include {root}/benches/include/power_up.spice
-.include {root}/benches/include/reference.spice
-.include {root}/benches/include/clock.spice
-"""
 
 PARAMETER_DECK = """* halsh model parameter run
 {head}
@@ -61,15 +51,7 @@ rsel0 sel0_source sel0 1k
 rinp inp_source inp 2k
 rinn inn_source inn 2k
 
-.control
-set num_threads=1
-save {saved}
-tran 1n {stop}u uic
-rusage time tranpoints
-write parameters.raw {saved}
-.endc
-.end
-"""
+{control}"""
 
 SINE_DECK = """* halsh model sine run {name}
 {head}
@@ -81,15 +63,7 @@ vinn inn_source 0 sin({{vdd/2}} {negative} 468.75k 0 0 0)
 rinp inp_source inp 2k
 rinn inn_source inn 2k
 
-.control
-set num_threads=1
-save {saved}
-tran 1n {stop}u uic
-rusage time tranpoints
-write {name}.raw {saved}
-.endc
-.end
-"""
+{control}"""
 
 SAVED = "v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a) v(xdut.ph1) v(xdut.ph2)"
 
@@ -154,14 +128,15 @@ def source_lines(periods, vdd):
 
 
 def head_text(folder):
-    return HEAD.format(header=folder / "model.header.spice", netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
+    return ngspice.circuit_includes(folder / "model.header.spice", os.environ["SIGNOFF_NETLIST"])
 
 
 def run_parameters(folder, vdd):
     periods = schedule()
     deck = folder / "parameters.sp"
+    control = ngspice.transient_control("parameters", SAVED, len(periods) + 0.05)
     deck.write_text(PARAMETER_DECK.format(head=head_text(folder), sources=source_lines(periods, vdd),
-                                          saved=SAVED, stop=len(periods) + 0.05))
+                                          control=control))
     ngspice.run(deck, folder)
     return periods, read_single(folder / "parameters.raw")
 
@@ -175,9 +150,9 @@ def run_sine(folder, part):
     name = f"sine_{part + 1}"
     amplitude = 0.25 if part % 2 == 0 else -0.25
     deck = folder / f"{name}.sp"
-    deck.write_text(SINE_DECK.format(name=name, head=head_text(folder), root=ROOT, saved=SAVED,
-                                     amplitude=amplitude, negative=-amplitude,
-                                     stop=SINE_LEAD_IN + SINE_COUNT // SINE_PARTS + 0.6))
+    control = ngspice.transient_control(name, SAVED, SINE_LEAD_IN + SINE_COUNT // SINE_PARTS + 0.6)
+    deck.write_text(SINE_DECK.format(name=name, head=head_text(folder), root=ROOT, amplitude=amplitude,
+                                     negative=-amplitude, control=control))
     ngspice.run(deck, folder)
     return read_single(folder / f"{name}.raw")
 

@@ -9,23 +9,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"
 from halsh import held, ngspice, trim  # noqa: E402
 from halsh.rawfile import read_single  # noqa: E402
 
-ROOT = ngspice.project_root()
 CODE_IN_FORCE = 16
 LEAD_IN = 2
 SAMPLES = 3
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
+PROBES = "v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)"
 
 DECK = """* halsh offset run {name}
-.include {header}
-.include {netlist}
-.include {root}/benches/include/options.spice
-.include {root}/spice/halsh_core.spice
-.include {root}/spice/halsh_top.spice
-.include {root}/benches/include/harness.spice
-.include {root}/benches/include/power_up.spice
-.include {root}/benches/include/reference.spice
-.include {root}/benches/include/clock.spice
+{includes}
 
 * shorted input (SEL = 01), input pins at mid-supply
 vsel1 sel1_source 0 0
@@ -40,28 +32,19 @@ rinn inn_source inn 2k
 * trim code by period
 {trim}
 
-.control
-set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
-tran 1n {stop}u uic
-rusage time tranpoints
-write {name}.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
-.endc
-.end
-"""
+{control}"""
 
 
 def trim_sources(first, second=None, change_period=None):
     """TRIM4..0 drivers holding code first, then code second from change_period on."""
+    if second is None:
+        return ngspice.trim_sources(first)
     lines = []
     for bit in range(5):
         start = "{vdd}" if first >> bit & 1 else "0"
-        if second is None:
-            lines.append(f"vtrim{bit} trim{bit}_source 0 {start}")
-        else:
-            end = "{vdd}" if second >> bit & 1 else "0"
-            edge = change_period + 0.05
-            lines.append(f"vtrim{bit} trim{bit}_source 0 pwl(0 {start} {edge}u {start} {edge + 0.001:.3f}u {end})")
+        end = "{vdd}" if second >> bit & 1 else "0"
+        edge = change_period + 0.05
+        lines.append(f"vtrim{bit} trim{bit}_source 0 pwl(0 {start} {edge}u {start} {edge + 0.001:.3f}u {end})")
         lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
     return "\n".join(lines)
 
@@ -70,8 +53,9 @@ def held_values(folder, name, header_text, trim_text, periods, vdd):
     header = folder / f"{name}.header.spice"
     header.write_text(header_text)
     deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(name=name, header=header, netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                                trim=trim_text, stop=periods + 0.05))
+    includes = ngspice.circuit_includes(header, os.environ["SIGNOFF_NETLIST"])
+    control = ngspice.transient_control(name, PROBES, periods + 0.05)
+    deck.write_text(DECK.format(name=name, includes=includes, trim=trim_text, control=control))
     ngspice.run(deck, folder)
     plot = read_single(folder / f"{name}.raw")
     count = periods - LEAD_IN

@@ -28,15 +28,7 @@ PROBES = "v(clk) v(sel1) v(sel0) v(busy) v(outp) v(outn)"
 COSIM_FAILED = re.compile(r"failed to load|unable to open input file|cannot open shared library", re.IGNORECASE)
 
 DECK = """* halsh test mode run {name}
-.include {header}
-.include {netlist}
-.include {root}/benches/include/options.spice
-.include {root}/spice/halsh_core.spice
-.include {root}/spice/halsh_top.spice
-.include {root}/benches/include/harness.spice
-.include {root}/benches/include/power_up.spice
-.include {root}/benches/include/reference.spice
-.include {root}/benches/include/clock.spice
+{includes}
 
 * input pins at mid-supply
 vinp inp_source 0 {{vdd/2}}
@@ -49,16 +41,7 @@ rinn inn_source inn 2k
 
 {select}
 
-.control
-set num_threads=1
-set xtrtol=7
-save {probes}
-tran 1n {stop}u uic
-rusage time tranpoints
-write {name}.raw {probes}
-.endc
-.end
-"""
+{control}"""
 
 # The SEL drivers copy sg13g2_dfrbp_1 in sg13g2_stdcell_typ_1p20V_25C at a 0.1 ns clock slew:
 # CLK to Q of 0.21 to 0.23 ns at no load (d_cosim delay plus half the ramp), its intrinsic
@@ -96,15 +79,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def trim_sources(code):
-    lines = []
-    for bit in range(5):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"vtrim{bit} trim{bit}_source 0 {level}")
-        lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
-    return "\n".join(lines)
-
-
 def compile_controller(folder):
     """The controller's RTL in a timescaled wrapper, compiled for ivlng."""
     target = folder / "halsh_ctrl.vvp"
@@ -126,8 +100,12 @@ def compile_controller(folder):
 
 def simulate(folder, name, select, code, stop):
     deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, trim=trim_sources(code), select=select, probes=PROBES, stop=stop))
+    includes = ngspice.circuit_includes(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+    # ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is in, so set it back
+    control = ngspice.transient_control(name, PROBES, stop, options=("set xtrtol=7",))
+    deck.write_text(DECK.format(name=name, includes=includes, trim=ngspice.trim_sources(code), select=select,
+                                control=control))
     log = ngspice.run(deck, folder)
     failed = [line for line in log.splitlines() if COSIM_FAILED.search(line)]
     if failed:

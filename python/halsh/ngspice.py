@@ -45,6 +45,35 @@ def corner_header(header, temp=None, vdd=None):
     return text
 
 
+BENCH_PARTS = ("benches/include/options.spice", "spice/halsh_core.spice", "spice/halsh_top.spice",
+               "benches/include/harness.spice", "benches/include/power_up.spice",
+               "benches/include/reference.spice", "benches/include/clock.spice")
+
+
+def circuit_includes(header, netlist):
+    """The .include lines of a whole-circuit deck: signoff's header and netlist, then the levels and bench parts."""
+    lines = [f".include {header}", f".include {netlist}"]
+    lines += [f".include {project_root() / part}" for part in BENCH_PARTS]
+    return "\n".join(lines)
+
+
+def transient_control(name, probes, stop_us, options=()):
+    """The .control block of a transient from power-up that writes its probes to NAME.raw."""
+    lines = [".control", "set num_threads=1", *options, f"save {probes}", f"tran 1n {stop_us}u uic",
+             "rusage time tranpoints", f"write {name}.raw {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_sources(code):
+    """TRIM4..0 drivers holding one code through 1 kohm."""
+    lines = []
+    for bit in range(5):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines.append(f"vtrim{bit} trim{bit}_source 0 {level}")
+        lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
+    return "\n".join(lines)
+
+
 def run(deck, folder, timeout=1800):
     """Run one deck in batch mode in folder; raise on any error in its log."""
     folder = pathlib.Path(folder)
