@@ -3,8 +3,9 @@ Design review
 
 The plan of halsh was reviewed once before any design work, by reading the specification, the
 locked limits and the plan and working concrete cases through them by hand. A second reading of
-the plan added one case on the trim-step measurement. After the first whole circuit, a review of
-its netlists, benches and waveforms added cases Q1 to Q6. The table keeps each fault that held, the
+the plan added one case on the trim-step measurement, and a reading of the plan for the controller,
+the model and the test mode added cases I1 and I5. After the first whole circuit, a review of its
+netlists, benches and waveforms added cases Q1 to Q6. The table keeps each fault that held, the
 fix that the design or its benches carry, and the test or run that covers it. Where the covering
 part is not built yet, the case stands on the pending list (signoff/pending).
 
@@ -24,8 +25,12 @@ part is not built yet, the case stands on the pending list (signoff/pending).
      - Blocks testmode_tt
      - The controller changes SEL on the rising CLK edge, so SEL is stable from 100 ns before CLK
        falls until PH1 has fallen. A group is the 8 samples held after its SEL change.
-     - Not built yet: the testmode bench (group_spread_mv) and the model's SEL assertion come with
-       the controller and the model.
+     - The testmode bench runs the controller's RTL through d_cosim with the whole transistor
+       circuit and prints group_spread_mv, the widest spread of a group's 8 readings: at most
+       0.0028 mV over its 2 samples at tt in the whole CI run at commit ea894e8. The model counts
+       every SEL change between 100 ns before a CLK fall and the PH1 fall, and the logic bench adds
+       them to its failures. The planted fault ctrl_sel_on_falling_edge clocks SEL on the falling
+       edge, and logic_bench must fail with it (68 failures on a patched copy).
    * - R2
      - The trim formula ignored the code in force during the reading. No code gives zero output, so
        a reading at code c0 holds (c0 - 15.5)·s, and the residual grows from s/2 to s.
@@ -59,7 +64,10 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        the input RC, which is worth 1.04 mV rms a nanosecond at 469 kHz and 1 Vpp.
      - Blocks model_agreement
      - The aperture delay is a model parameter from a block run, and noise is off in the comparison.
-     - Not built yet: comes with the model.
+     - The model bench takes the sample instant from six input ramps of both slopes at the same
+       corner (6.39 ns before the CLK fall at tt, the PH1A fall less the input's RC lag) and reads
+       rms_error_mv = 0.089 mV at tt in the whole CI run at commit ea894e8.
+       ``tests/test_model.py``: a 1 ns shift of a 469 kHz, 1 Vpp record reads 1.04 mV rms.
    * - R7
      - Short-channel NMOS switches are weak near VCM at slow_cold. A hold switch of several kΩ
        puts a pole near the hold loop's crossover.
@@ -74,6 +82,24 @@ part is not built yet, the case stands on the pending list (signoff/pending).
      - The whole run is held within 90 CPU minutes: 3 held samples a state in the offset bench and
        short warm-ups.
      - The CPU seconds and time points of each bench in the README, from the first whole run.
+   * - I1
+     - With a two-flop synchroniser and SEL changed on rising CLK edges only, SEL follows a falling
+       TEST two to three periods later, so a check that holds one period fails every controller
+       built to R1.
+     - Would fail a correct controller
+     - RST_N low returns SEL to 00 within one period, and TEST falling within three.
+     - The logic bench drops TEST in the middle of the +reference group and checks that SEL is 00
+       within three periods, and holds RST_N low and checks SEL within one, on the RTL and on the
+       gates that it synthesises.
+   * - I5
+     - The model bench refits its parameters on a faulty copy, so a planted circuit fault that the
+       model's equation can represent (a changed gain, offset or β) is absorbed and catches nothing.
+     - Would leave model_agreement untested
+     - The planted fault lies outside the model's form. boost_plate_on_vss puts each boost
+       capacitor's bottom plate on VSS, in the schematic and in the layout script, so the input
+       switch's resistance follows the input level.
+     - The fault entry boost_plate_on_vss in signoff/halsh.toml rebuilds the extracted cells and
+       reruns model_agreement: 18.2 mV rms on a patched copy at tt, against 0.4 mV.
    * - T1
      - The trim-step bench printed (output at 31 - output at 0)/31, so one step above 0.8 mV could
        pass. A 16-unit group delivering 17 units with s = 0.5 mV makes a 1.0 mV step from code 15

@@ -30,7 +30,8 @@ LEAF_CELLS = ("halsh_bias", "halsh_ota", "halsh_clkgen", "halsh_switches", "hals
 DRAWN_CELLS = ("halsh_ota", "halsh_switches", "halsh_caps")
 SCHEMATIC_NOTE = ": simulated from the SPICE netlist"
 MODEL_BENCHES = {"model"}
-LOGIC_BENCHES = {"logic": "RTL in Icarus", "flow": "routed controller"}
+LOGIC_BENCHES = {"logic": "RTL and gates in Icarus", "flow": "routed controller"}
+UNITS = {"us": "µs", "uV": "µV", "deg": "°"}
 PERIOD = 1e-6
 
 
@@ -125,8 +126,13 @@ def bench_figures(run, bench):
 
 # Tables
 
-def number(value):
-    return f"{value:.4g}"
+def number(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def unit_of(row):
+    unit = row.get("unit", "")
+    return UNITS.get(unit, unit)
 
 
 def limit_text(row):
@@ -159,6 +165,13 @@ def status_of(report):
             continue
         text = {"pass": "met", "fail": "not met"}.get(item["status"], item["status"])
         status[item["name"]] = "open" if "pending" in item else text
+
+    # stretch rows are notes such as "stretch row droop, met on the schematic: ..."
+    for note in report["checks"]["spec"]["notes"]:
+        if note.startswith("stretch row "):
+            name, _, text = note[len("stretch row "):].partition(", ")
+            verdict = text.split(" on the ")[0].split(":")[0]
+            status[name] = f"{verdict} (stretch)"
     return status
 
 
@@ -174,11 +187,9 @@ def results_table(report, table, drawn):
         for corner in CORNERS:
             found = table.get(row["name"], {}).get(corner)
             cells.append(number(worst(row, found)) if found else "")
-        result = "printed (stretch)" if row.get("stretch") else status.get(row["name"], "open")
-        if row["name"] in status and row.get("stretch"):
-            result = f"{status[row['name']]} (stretch)"
+        result = status.get(row["name"], "open")
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {row.get('unit', '')} | {row_view(row, drawn)} | {result} |")
+                     + f" | {unit_of(row)} | {row_view(row, drawn)} | {result} |")
     return "\n".join(lines)
 
 
@@ -201,7 +212,7 @@ def controller_table(report, table):
             continue
         found = table.get(row["name"], {}).get("tt")
         figure = number(worst(row, found)) if found else ""
-        lines.append(f"| {row['name']} | {limit_text(row)} | {figure} | {row.get('unit', '')} "
+        lines.append(f"| {row['name']} | {limit_text(row)} | {figure} | {unit_of(row)} "
                      f"| {LOGIC_BENCHES[bench]} | {status.get(row['name'], 'open')} |")
     return "\n".join(lines)
 
@@ -313,8 +324,10 @@ def plot_spectra(plt, run, vdd, target):
         carrier = amplitudes.max()
         level = 20 * np.log10(np.maximum(amplitudes, 1e-12) / carrier)
         bins = np.arange(level.size) / samples.size
-        axis.plot(bins[1:], level[1:], drawstyle="steps-mid" if samples.size > 64 else "default",
-                  marker="o" if samples.size <= 64 else None, markersize=3)
+        if samples.size > 64:
+            axis.plot(bins[1:], level[1:], linewidth=0.5)
+        else:
+            axis.plot(bins[1:], level[1:], marker="o", markersize=3)
         axis.set_ylim(-160, 5)
         axis.set_xlabel("frequency / sample rate")
         axis.set_ylabel("dBc")
@@ -403,7 +416,7 @@ def plots(run, commit):
          "bench hold at tt, extracted core"),
         ("spectra.png", "Spectrum of the 32-sample transistor record beside the 4096-point model record",
          lambda target: plot_spectra(plt, run, vdd["tt"], target),
-         "bench sfdr at tt (extracted core) and bench model at tt (model, noise on)"),
+         "benches sfdr and model at tt, the transistor record from the extracted core and the model record with its noise on"),
         ("settling.png", "Settling of the hold", lambda target: plot_settling(plt, run, vdd[slowest], slowest, target),
          f"bench settle at {slowest}, the slowest corner, extracted core"),
         ("trim.png", "Offset against trim code", lambda target: plot_trim(plt, run, vdd["tt"], target),
@@ -426,7 +439,7 @@ def layout_plots():
         path = ROOT / "doc" / "layout" / f"{cell}.png"
         if not path.is_file():
             fail(f"no {path}: run make pictures")
-        lines.append(f"**{cell}** (make pictures, from make layout)\n\n![{cell}](layout/{cell}.png)\n")
+        lines.append(f"**{cell}** (drawn by make layout, pictured by make pictures)\n\n![{cell}](layout/{cell}.png)\n")
     return "\n".join(lines)
 
 
@@ -445,6 +458,43 @@ def controller_text(run):
             f"fast Liberty corners with a 5 % derate. It has {flow['cell_count']:.0f} cells (fillers not counted) on a core of "
             f"{flow['core_area_um2']:.0f} µm² in a die of {flow['die_area_um2']:.0f} µm². Its logic bench "
             f"runs the RTL in Icarus around the real-number model.")
+
+
+def testmode_table(run):
+    figures = bench_figures(run, "testmode")
+    names = (("trimmed_offset_mv", "Offset after trim (mV)"), ("offset_mv", "Offset before trim (mV)"),
+             ("gain", "Gain"), ("code", "Trim code"), ("group_spread_mv", "Widest group spread (mV)"))
+    samples = sorted(figures)
+    lines = ["| Figure | " + " | ".join(sample.replace("_", " ") for sample in samples) + " |",
+             "|---|" + "---|" * len(samples)]
+    for name, label in names:
+        missing = [sample for sample in samples if name not in figures[sample]]
+        if missing:
+            fail(f"the testmode bench printed no {name} in {', '.join(missing)}")
+        digits = 6 if name == "gain" else 4
+        lines.append(f"| {label} | " + " | ".join(number(figures[sample][name], digits) for sample in samples) + " |")
+    return "\n".join(lines)
+
+
+def model_table(run):
+    figures = bench_figures(run, "model")
+    if set(figures) != {"tt"}:
+        fail(f"expected one model run at tt, found {', '.join(sorted(figures))}")
+    found = figures["tt"]
+    names = (("gain", "Gain G", ""), ("offset_mv", "Offset V_os at code 15.5", "mV"),
+             ("step_mv", "Trim step s", "mV"), ("a2_per_v", "a2", "1/V"), ("a3_per_v2", "a3", "1/V²"),
+             ("aperture_ns", "Sample instant after the CLK fall", "ns"), ("tau_ns", "Settling time constant", "ns"),
+             ("slew_v_per_us", "Slew rate", "V/µs"), ("beta", "Feedback factor β", ""),
+             ("cs_pf", "Sampling capacitance Cs", "pF"), ("ktc_uv", "Sampled noise, sqrt(2kT/(β·Cs))", "µV"),
+             ("rms_error_mv", "Model against transistors, rms over 32 samples", "mV"),
+             ("transistor_sfdr_db", "Transistors' SFDR, 32 samples", "dB"),
+             ("sfdr_4096_db", "Model's SFDR, 4096 samples with noise", "dB"))
+    lines = ["| Parameter or figure | Value | Unit |", "|---|---|---|"]
+    for name, label, unit in names:
+        if name not in found:
+            fail(f"the model bench printed no {name}")
+        lines.append(f"| {label} | {number(found[name], 7 if name == 'gain' else 4)} | {unit} |")
+    return "\n".join(lines)
 
 
 def write(run, build):
@@ -480,6 +530,8 @@ def write(run, build):
         "results_intro": intro,
         "results_table": results_table(report, table, drawn),
         "results_notes": notes,
+        "testmode_table": testmode_table(run),
+        "model_table": model_table(run),
         "controller_text": controller_text(run),
         "controller_table": controller_table(report, table),
         "area_text": area_text,
@@ -508,6 +560,8 @@ def main():
             drawn, _ = transistor_view(report)
             print(f"verdict: {report['verdict']}\n")
             print(results_table(report, values(run), drawn))
+            print()
+            print(controller_table(report, values(run)))
             print()
             print(cost(run))
         else:

@@ -10,7 +10,12 @@ first, on the advanced phase PH1A, so the charge on the capacitor is frozen at t
 depend on the signal-dependent resistance of the input switch. In hold the capacitors are flipped
 around a folded-cascode OTA, so the held value is the sampled input times 1/(1 + 1/(Aβ)) and does not
 depend on capacitor matching. A test mode selects a shorted input or a bench reference, through which
-the production tester reads offset and gain and sets a 5-bit offset trim.
+the production tester reads offset and gain and sets a 5-bit offset trim. A standard-cell controller,
+halsh_ctrl, runs the test sequence, and a real-number SystemVerilog model, whose parameters come from
+runs of the transistor circuit, stands in for the transistors in long records.
+
+The [datasheet](doc/datasheet.md) gives pins, timing, the results at each corner, the area and the main
+curves, written from the last whole sign-off run.
 
 ## Block diagram
 
@@ -23,6 +28,7 @@ the production tester reads offset and gain and sets a 5-bit offset trim.
  CLK ─► clkgen ─┘ PH1 PH1A PH2 (+ inverses) ──► ota (CMFB)   │
  TRIM4..0 ─────────────────────────────────────────► trimdac ┘
  bias: constant-gm core, start-up, VCM = VDD/2, VCMI = VDD/4 ──► every block
+ halsh_ctrl (sg13g2_stdcell): CLK RST_N TEST ─► SEL1,SEL0 BUSY
 ```
 
 | Block | File | Contents |
@@ -33,6 +39,8 @@ the production tester reads offset and gain and sets a 5-bit offset trim.
 | halsh_switches | spice/halsh_switches.spice | bootstrapped input switches, bottom-plate switches, hold and short switches, test multiplexer and SEL decode |
 | halsh_caps | spice/halsh_caps.spice | 2 × 8 sampling units in a common-centroid array with dummies, 2 pF differential output capacitor |
 | halsh_trimdac | spice/halsh_trimdac.spice | 31 PMOS unit sources in binary groups steered into the folding nodes |
+| halsh_ctrl | rtl/halsh_ctrl.sv | test sequencer in SystemVerilog for sg13g2_stdcell, TEST synchronised by two flip-flops |
+| halsh_model | model/halsh_model.sv | real-number model of the whole track-and-hold, for Icarus |
 
 halsh_core (switches, caps and OTA) and halsh_top (everything) are the two levels above the blocks.
 The OTA, the switches and the capacitor array are drawn (see Layout); the bias, the clock generator and
@@ -55,11 +63,25 @@ The held value is valid 450 ns after CLK falls. SEL must be stable from 100 ns b
 PH1 has fallen, so change it on the rising CLK edge. TRIM = 16 is the code in force for every untrimmed
 reading.
 
+### Pins of halsh_ctrl
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | input | the same 1 MHz clock, rising edge active |
+| RST_N | input | asynchronous reset, active low, returns SEL to 00 |
+| TEST | input | a rising edge starts the sequence: SEL 01, 10 and 11 for 8 samples each, then 00 |
+| SEL1, SEL0 | output | drive SEL1 and SEL0 of halsh_top, changed on CLK rising only |
+| BUSY | output | high while the sequence runs |
+
+Hold TEST low while RST_N is low: a TEST already high at the release is seen as a rising edge and starts
+a sequence. doc/notes/halsh_ctrl.md gives the timing.
+
 ## Getting started
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout, Python 3 with the
-packages in requirements.txt, GNU make, and `signoff`, the project's sign-off command, which judges every
-figure against the locked limits. The normal work takes three commands:
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout, Icarus Verilog 13,
+Yosys with read_slang, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`, Python 3 with
+the packages in requirements.txt, GNU make, and `signoff`, the project's sign-off command, which judges
+every figure against the locked limits. The normal work takes three commands:
 
 ```
 make extracted    # draw the three layout cells, extract them and merge their parallel fingers
@@ -69,9 +91,9 @@ make test         # the tests of the Python measurement code
 
 `make sim BENCH=hold CORNER=tt` runs one bench at one corner while you work, and
 `signoff run signoff/halsh_ota.toml` (likewise halsh_switches and halsh_caps) signs off one drawn cell.
-The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. The whole circuit
-ends SIGNOFF OPEN, because the test controller, its flow and the real-number model are not built yet:
-what is not met or not built stands in signoff/pending, which CI prints.
+The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. What is not met or
+not built stands in signoff/pending, which CI prints. `make datasheet` writes doc/datasheet.md and its
+plots from the last whole run, which `make signoff` or `.ci/run` must have made on a clean commit.
 
 Longer runs stay out of CI: `make blocks CORNER=tt` runs every block testbench at one corner,
 `make crossings` runs each block's shortest testbench beyond the four corners and writes
@@ -92,7 +114,9 @@ four corners on its extracted netlist.
 | halsh_caps | 19053 µm² (150.5 × 126.6 µm) | 4 × 4 ABBA/BAAB array in a ring of 20 dummies, SUMP and SUMN point-symmetric over a VSS shield, output halves turned round | SUMP against SUMN at most 0.5 %, Cs at most 0.1 % (caps_ac) | [halsh_caps](doc/layout/halsh_caps.png) |
 
 The three cells take 0.035 mm² together, against the plan's 0.03 mm². The areas are the CELL.area_um2
-figures of the same CI run as the results below.
+figures of the same CI run as the results below. layout/halsh_core.tcl places the three cells in a row
+with 10 µm channels between them ([picture](doc/layout/halsh_core.png)), which gives the core an
+outline of 322.8 × 127.2 µm (0.041 mm²). The routes in those channels are not drawn yet.
 
 The whole-circuit benches simulate the three cells from their extracted netlists with capacitance
 only. `make extracted` takes Magic's netlist from `signoff extract` and merges the parallel fingers of
@@ -110,15 +134,20 @@ Process Specification, section 2.1), and the main device's body effect is gone.
 ## Results
 
 The figures below come from the whole `signoff run signoff/halsh.toml` of one `.ci/run` on a fresh
-clone at commit c911aac, with an empty HOME, on this machine with 8 cores. That CI run took 1125 s of
-wall time, with the three drawn cells' own sign-off runs beside the whole circuit. tools/datasheet.py
-writes the row and CPU tables from the run's report and logs. The run ended SIGNOFF
-OPEN, with every row that has a bench met and the rows of the controller and the model open. Each row
-is judged at the four corners, and the offset rows over 10 fixed-seed mismatch samples at each of them.
-The OTA, the switches and the capacitor array are simulated from their extracted layouts (capacitance
-only, fingers merged), and the bias, the clock generator and the trim DAC, which are not drawn, from
-their schematics. signoff's text of the stretch rows says "on the schematic" although the drawn cells
-were extracted, so the View column names the cells that the run's own notes give as extracted.
+clone at commit ea894e8, with an empty HOME, on this machine with 8 cores. That CI run took 1223 s of
+wall time, with the three drawn cells' own sign-off runs beside the whole circuit, and ended SIGNOFF
+PASS: every row met, and all three planted faults of the whole circuit caught. The
+[datasheet](doc/datasheet.md) was written from the same run by `make datasheet`, and
+`tools/datasheet.py --tables` writes the tables here from the run's report and logs.
+
+Each row is judged at the four corners of the table, the offset rows over 10 fixed-seed mismatch samples
+at each of them and testmode_tt over 2 at tt. Each value is the worst at its corner. "Extracted core"
+means that the OTA, the switches and the capacitor array are simulated from their extracted layouts
+(capacitance only, fingers merged), and the bias, the clock generator and the trim DAC, which are not
+drawn, from their schematics. signoff's own text of a row says "on the schematic" for every row of this
+configuration, so the View column is taken from the cells that the run's notes give as schematic.
+Model rows come from the real-number model, whose parameters the model bench takes from runs of the
+extracted core at tt.
 
 | Corner | Process | VDD | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -127,33 +156,50 @@ were extracted, so the View column names the cells that the run's own notes give
 | slow_hot | ss | 1.08 V | 85 °C | wcs |
 | fast_hot | ff | 1.32 V | 85 °C | bcs |
 
-| Row | Result | Worst case | View |
-|---|---|---|---|
-| function_tt | met | 0.526903 mV (at most 5) at tt | extracted halsh_ota, halsh_switches, halsh_caps |
-| function | met | 0.731381 mV (at most 5) at slow_hot; 4 values from 0.49204 to 0.73138 | extracted halsh_ota, halsh_switches, halsh_caps |
-| testmode_tt | open | there is no [[bench]] named testmode yet |  |
-| startup | met | 2.9505 us (at most 10) at slow_cold; 4 values from 0.9505 to 2.9505 | extracted halsh_ota, halsh_switches, halsh_caps |
-| pm_hold | met | 86.6079 deg (at least 55) at slow_cold; 4 values from 86.608 to 86.916 | extracted halsh_ota, halsh_switches, halsh_caps |
-| pm_cm | met | 77.089 deg (at least 55) at slow_cold; 4 values from 77.089 to 85.152 | extracted halsh_ota, halsh_switches, halsh_caps |
-| settling | met | 226.327 ns (at most 400) at slow_cold; 4 values from 131.19 to 226.33 | extracted halsh_ota, halsh_switches, halsh_caps |
-| sfdr | met | 91.0884 dB (at least 66) at slow_hot; 4 values from 91.088 to 103.04 | extracted halsh_ota, halsh_switches, halsh_caps |
-| noise | met | 118.12 uV (at most 150) at fast_hot temp=85; 4 values from 110.5 to 118.12 | extracted halsh_ota, halsh_switches, halsh_caps |
-| offset_trimmed | met | 0.354516 mV (at most 1) at fast_hot sample 10; 40 values from 0.025877 to 0.35452 | extracted halsh_ota, halsh_switches, halsh_caps |
-| trim_step | met | 0.520131 mV (at most 0.8) at slow_hot; 4 values from 0.48894 to 0.52013 | extracted halsh_ota, halsh_switches, halsh_caps |
-| gain_error | met | 0.0214634 % (at most 0.25) at slow_hot; 4 values from 0.0012769 to 0.021463 | extracted halsh_ota, halsh_switches, halsh_caps |
-| supply_current | met | 134.191 uA (at most 550) at tt | extracted halsh_ota, halsh_switches, halsh_caps |
-| model_agreement | open | there is no [[bench]] named model yet |  |
-| logic_bench | open | there is no [[bench]] named logic yet |  |
-| logic_reset | open | there is no [[bench]] named logic yet |  |
-| flow_violations | open | there is no [[bench]] named flow yet |  |
-| flow_setup_slow | open | there is no [[bench]] named flow yet |  |
-| flow_hold_slow | open | there is no [[bench]] named flow yet |  |
-| flow_setup_fast | open | there is no [[bench]] named flow yet |  |
-| flow_hold_fast | open | there is no [[bench]] named flow yet |  |
-| pm_boost | met | 57.9909 deg (at least 55) at fast_hot; 4 values from 57.991 to 62.919 | extracted halsh_ota, halsh_switches, halsh_caps |
-| offset_untrimmed (stretch) | printed | measured on the schematic: 0.450456 mV (no limit) at tt sample 1; 40 values from 0.067543 to 1.893 | extracted halsh_ota, halsh_switches, halsh_caps |
-| model_sfdr (stretch) | printed | not measured: there is no [[bench]] named model yet | extracted halsh_ota, halsh_switches, halsh_caps |
-| droop (stretch) | printed | met on the schematic: 1.3652 uV (at most 50) at fast_hot temp=85; 4 values from 0.012817 to 1.3652 | extracted halsh_ota, halsh_switches, halsh_caps |
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Unit | View | Result |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | ≤ 5 | 0.5269 |  |  |  | mV | extracted core | met |
+| function | ≤ 5 | 0.5269 | 0.6743 | 0.7314 | 0.492 | mV | extracted core | met |
+| testmode_tt | ≤ 1 | 0.2005 |  |  |  | mV | extracted core | met |
+| startup | ≤ 10 | 1.95 | 2.95 | 1.95 | 0.9505 | µs | extracted core | met |
+| pm_hold | ≥ 55 | 86.92 | 86.61 | 86.63 | 86.73 | ° | extracted core | met |
+| pm_cm | ≥ 55 | 83.28 | 77.09 | 79.48 | 85.15 | ° | extracted core | met |
+| settling | ≤ 400 | 153.7 | 226.3 | 188 | 131.2 | ns | extracted core | met |
+| sfdr | ≥ 66 | 103 | 100.8 | 91.09 | 101 | dB | extracted core | met |
+| noise | ≤ 150 | 113.4 | 110.5 | 110.5 | 118.1 | µV | extracted core | met |
+| offset_trimmed | ≤ 1 | 0.2381 | 0.2755 | 0.2783 | 0.3545 | mV | extracted core | met |
+| offset_untrimmed | printed | 1.811 | 1.893 | 1.724 | 1.72 | mV | extracted core | measured (stretch) |
+| trim_step | ≤ 0.8 | 0.4891 | 0.4889 | 0.5201 | 0.496 | mV | extracted core | met |
+| gain_error | ≤ 0.25 | 0.001277 | 0.002514 | 0.02146 | 0.003843 | % | extracted core | met |
+| supply_current | ≤ 550 | 134.2 |  |  |  | uA | extracted core | met |
+| model_agreement | ≤ 0.4 | 0.08867 |  |  |  | mV | model | met |
+| model_sfdr | ≥ 72 | 99.66 |  |  |  | dB | model | met (stretch) |
+| droop | ≤ 50 | 0.01282 | 0.3579 | 0.3579 | 1.365 | µV | extracted core | met (stretch) |
+| pm_boost | ≥ 55 | 61.04 | 62.92 | 62.85 | 57.99 | ° | extracted core | met |
+
+The controller's rows come from the logic bench, which runs the RTL and the gates that it synthesises
+in Icarus around the model, and from the flow bench, which takes halsh_ctrl through the kit's stock
+OpenROAD flow and times the routed design at the slow and fast Liberty corners with a 5 % derate
+(doc/notes/halsh_ctrl.md).
+
+| Row | Limit | Figure | Unit | View | Result |
+|---|---|---|---|---|---|
+| logic_bench | ≤ 0 | 0 |  | RTL and gates in Icarus | met |
+| logic_reset | ≤ 0 | 0 |  | RTL and gates in Icarus | met |
+| flow_violations | ≤ 0 | 0 |  | routed controller | met |
+| flow_setup_slow | ≥ 0 | 6.928 | ns | routed controller | met |
+| flow_hold_slow | ≥ 0 | 0.3005 | ns | routed controller | met |
+| flow_setup_fast | ≥ 0 | 7.549 | ns | routed controller | met |
+| flow_hold_fast | ≥ 0 | 0.1266 | ns | routed controller | met |
+
+The testmode bench runs the production sequence on the whole transistor circuit at tt with the
+controller's RTL acting during the run through d_cosim, passes the 24 held readings to the trim
+procedure and holds shorted samples with the code that it returns. Over its two mismatch samples it set
+codes 16 and 14, read a gain of 0.99964, and left 0.20 and 0.03 mV of offset. The widest spread of a
+group's 8 readings is 0.0028 mV, so SEL settles well before each sample instant (doc/notes/testmode.md).
+The model bench reads 0.089 mV rms between the model and the transistors over the 32-sample record,
+almost all of it the input RC's amplitude loss at 469 kHz, which the model's pure delay does not
+represent (doc/notes/model.md).
 
 pm_boost is a row of the project's own in signoff/halsh.toml: the phase margin of the worse gain-boost
 loop, each broken at its cascode gate. The stability bench also prints the hold loop's DC gain at
@@ -187,25 +233,29 @@ From `make switches` (the switches_ron testbench on the schematic at ss, -20 °C
 ### CPU cost of the benches
 
 CPU seconds are ngspice's own analysis time, summed over every deck of the bench at every corner and
-sample of the same run. Time points are the accepted transient steps. The whole run takes 133 CPU
-minutes, over the plan's 90-minute budget: slow_hot adds a quarter, and the extracted cells cost more
-per time point than the schematics even with their fingers merged. An earlier run with the OTA and the
-capacitor array extracted without the merge, and the switches still a schematic, took 174 CPU minutes.
-The whole `.ci/run` stays within 30 minutes of wall time on 8 cores (1125 s in the run above).
+sample of the same run. Time points are the accepted transient steps. The logic and flow benches run no
+ngspice: the logic bench takes a few seconds and the flow about a minute. The whole run takes 124 CPU
+minutes of ngspice, over the plan's 90-minute budget, because slow_hot adds a quarter and the extracted
+cells cost more per time point than the schematics even with their fingers merged. The whole `.ci/run`
+stays within 30 minutes of wall time on 8 cores (1223 s in the run above).
 
 | Bench | Runs | CPU seconds | Time points |
 |---|---|---|---|
-| droop | 4 | 116 | 19480 |
-| gain | 4 | 150 | 29334 |
-| hold | 4 | 425 | 63079 |
-| noise | 4 | 466 | 113552 |
-| offset | 40 | 3293 | 708615 |
-| settle | 4 | 220 | 50534 |
-| sfdr | 4 | 1085 | 205170 |
-| stability | 4 | 1478 | 341195 |
-| startup | 4 | 482 | 74560 |
-| trim | 4 | 259 | 51323 |
-| all | | 7975 (132.9 minutes) | |
+| droop | 4 | 86 | 19480 |
+| flow | 1 | no ngspice run | |
+| gain | 4 | 148 | 29334 |
+| hold | 4 | 327 | 63079 |
+| logic | 1 | no ngspice run | |
+| model | 1 | 475 | 119569 |
+| noise | 4 | 396 | 113552 |
+| offset | 40 | 2833 | 708615 |
+| settle | 4 | 219 | 50534 |
+| sfdr | 4 | 844 | 205170 |
+| stability | 4 | 1196 | 341195 |
+| startup | 4 | 326 | 74560 |
+| testmode | 2 | 399 | 95987 |
+| trim | 4 | 206 | 51323 |
+| all | | 7453 (124.2 minutes) | |
 
 ## Checks not written
 
@@ -219,25 +269,36 @@ LU.b on it.
 
 ## Open items
 
-Everything that is not met or not built yet stands in signoff/pending with its reason: the test
-controller with its self-checking bench, reset test and flow, the real-number model, the test mode
-bench, the datasheet, and the planted faults in the model and the logic. Two planted faults are in.
-trim_msb_extra_unit gives the 16-unit trim group a 17th unit, and the whole-circuit run must see
-trim_step fail with it. switches_no_substrate_ties is caught by drc in the switches' configuration. The
-design notes in doc/notes keep each design failure met so far with its cause and fix,
-doc/design_review.rst keeps the reviews of the plan and of the first cut, and doc/crossings.md the runs
-beyond the four corners.
+Everything that is not met or not built stands in signoff/pending with its reason, and CI prints it.
+The list is empty: every row of the specification has a bench and is met.
+
+Four planted faults are in, each a patch that signoff applies to a copy. trim_msb_extra_unit gives the
+16-unit trim group a 17th unit, and trim_step must fail. boost_plate_on_vss puts each boost capacitor's
+bottom plate on VSS in the switches' schematic and layout script, and model_agreement must fail on the
+rebuilt extracted core. ctrl_sel_on_falling_edge clocks SEL on the falling CLK edge, and logic_bench must
+fail. switches_no_substrate_ties, in the switches' own configuration, leaves out the substrate ties, and
+signoff's drc must report LU.b.
+
+Known limits of what is built: the routes between the three drawn cells are not drawn, so halsh_core
+carries an estimated 20 fF on SIGP, SIGN, SUMP, SUMN, OUTP and OUTN. The bias, the clock generator and
+the trim DAC are simulated from their schematics. The whole run takes more CPU than the plan's 90
+minutes (see the CPU table), while CI stays within 30 minutes of wall time on 8 cores. The design notes
+in doc/notes keep each design failure met so far with its cause and fix, doc/design_review.rst keeps the
+reviews, and doc/crossings.md the runs beyond the four corners.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice | the six blocks, halsh_core and halsh_top |
-| layout | the Magic scripts of the three drawn cells |
-| benches | whole-circuit testbenches (decks and Python command benches), with shared includes |
+| rtl | the test controller halsh_ctrl |
+| model | the real-number model halsh_model and its sine testbench |
+| flow | the stock OpenROAD flow's settings and constraints for halsh_ctrl, and its timing script |
+| layout | the Magic scripts of the three drawn cells and of the core floorplan |
+| benches | whole-circuit testbenches (decks and Python command benches), with shared includes; benches/logic holds the controller's Icarus testbenches and benches/testmode the controller's wrapper for d_cosim |
 | benches/blocks | block testbenches, their configuration (`make blocks CORNER=tt`) and the crossings configuration |
-| python/halsh | measurement code (coherent FFT and SFDR, worst-case picks, trim procedure, kT/C and noise contributors, loop gain, raw-file reader) and the finger merge of extracted netlists |
+| python/halsh | measurement code (coherent FFT and SFDR, worst-case picks, trim procedure, kT/C and noise contributors, loop gain, raw-file reader, the model's fits, the test mode's groups) and the finger merge of extracted netlists |
 | tests | pytest tests of the measurement code; tests/cases holds the generator of their raw-file inputs and tests/faults the planted faults |
 | signoff | the locked limits, the whole-circuit configuration, the drawn cells' configurations and the pending list |
-| tools | datasheet.py (the results tables of this page), crossings.py (doc/crossings.md), layout_png.py (doc/layout) |
-| doc | design notes, the design review, the crossings and the layout pictures |
+| tools | datasheet.py with its template (doc/datasheet.md, doc/plots and the tables of this page), crossings.py (doc/crossings.md), layout_png.py (doc/layout) |
+| doc | the datasheet, design notes, the design review, the crossings, the layout pictures and the datasheet's plots |

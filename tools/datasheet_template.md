@@ -84,6 +84,22 @@ into offset = mean(short) − (16 − 15.5)·s, gain = (mean(+) − mean(−))/(
 code = clamp(floor(16 − mean(short)/s + 0.5), 0, 31), with the nominal s = 0.5 mV. RST_N low returns
 SEL to 00 within one period, and TEST falling returns it within three.
 
+The testmode bench runs this sequence on the whole transistor circuit at tt, with the controller's RTL
+acting during the run in Icarus through ngspice's d_cosim, and then holds shorted samples with the code
+that the trim procedure returned. Each mismatch sample gives:
+
+$testmode_table
+
+## Model
+
+model/halsh_model.sv is a real-number model for Icarus. At each PH1A fall it holds
+G·v_in(t − t_a) + V_os + (code − 15.5)·s + a2·v_in² + a3·v_in³, then slews and settles toward that value
+in hold, and can add seeded kT/C noise of variance 2kT/(β·Cs). It also counts every SEL change between
+100 ns before a CLK fall and the PH1 fall. The model bench takes each parameter from runs of the
+extracted core at tt and compares the model with the transistors on the sfdr bench's stimulus:
+
+$model_table
+
 ## Operating conditions
 
 | Quantity | Range |

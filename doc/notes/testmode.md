@@ -81,3 +81,7 @@ The first +reference reading carries the settling of VCMI, which the bottom-plat
 | first −reference | −400.0545 | 307.715 |
 
 At the first +reference track, the capacitors' input plates step by about ±0.2 V from the shorted output levels to REFP and REFN. This happens in no later +reference period, because the plates then leave an output that already holds about the same voltage. The charge that the bottom-plate switches return to VCMI does not cancel between the two halves, so VCMI is kicked 2.2 mV higher than at other tracks (a 311.3 mV peak against 309.1 mV). VCMI comes from the rhigh divider, which recovers over several hundred nanoseconds, so it is still 0.73 mV high at the sample instant. The error falls by about a factor of 5 each period, and the held output follows it at about 0.4 %. The first −reference track kicks VCMI both up and down, so it is 0.02 mV high at the sample instant, and that group stays within 0.2 uV. The effect is 30 times below the 0.1 mV that a noiseless transient is allowed, and the trim uses the group means, so no change to the design was made.
+
+## Design failures and fixes
+
+The first whole CI run, in a fresh clone under a folder whose name held capitals, gave no testmode figure. ngspice lowercases the text of a deck, the d_cosim model's sim_args included, so the absolute path of the compiled controller named a folder that did not exist, and ivlng could not open it. The deck now names the compiled controller by its file name alone, because ngspice runs in the run's own folder, where the bench writes it.
