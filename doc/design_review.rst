@@ -27,7 +27,7 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        falls until PH1 has fallen. A group is the 8 samples held after its SEL change.
      - The testmode bench runs the controller's RTL through d_cosim with the whole transistor
        circuit and prints group_spread_mv, the widest spread of a group's 8 readings: at most
-       0.0028 mV over its 2 samples at tt in the whole CI run at commit ea894e8. The model counts
+       0.0028 mV over its 2 samples at tt in the whole CI run at commit 7827290. The model counts
        every SEL change between 100 ns before a CLK fall and the PH1 fall, and the logic bench adds
        them to its failures. The planted fault ctrl_sel_on_falling_edge clocks SEL on the falling
        edge, and logic_bench must fail with it (68 failures on a patched copy).
@@ -66,7 +66,7 @@ part is not built yet, the case stands on the pending list (signoff/pending).
      - The aperture delay is a model parameter from a block run, and noise is off in the comparison.
      - The model bench takes the sample instant from six input ramps of both slopes at the same
        corner (6.39 ns before the CLK fall at tt, the PH1A fall less the input's RC lag) and reads
-       rms_error_mv = 0.089 mV at tt in the whole CI run at commit ea894e8.
+       rms_error_mv = 0.089 mV at tt in the whole CI run at commit 7827290.
        ``tests/test_model.py``: a 1 ns shift of a 469 kHz, 1 Vpp record reads 1.04 mV rms.
    * - R7
      - Short-channel NMOS switches are weak near VCM at slow_cold. A hold switch of several kΩ

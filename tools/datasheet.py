@@ -63,6 +63,20 @@ def run_commit(run):
     return commit
 
 
+# Files that a whole run does not read, which may change between the run and its datasheet
+UNREAD = ("doc/", "tools/", "README.md", "tests/test_")
+
+
+def changed_since(commit):
+    """Files of the working tree that differ from the run's commit and that a run could read."""
+    result = subprocess.run(["git", "diff", "--name-only", commit], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        fail(f"git cannot compare the working tree with {commit}: {result.stderr.strip()}")
+    untracked = subprocess.run(["git", "ls-files", "--others", "--exclude-standard"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.split()
+    return [name for name in result.stdout.split() + untracked if not name.startswith(UNREAD)]
+
+
 def changed_inputs(report):
     """Committed files whose content differs from what the run read."""
     tracked = set(subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True,
@@ -500,9 +514,9 @@ def model_table(run):
 def write(run, build):
     report = load_report(run)
     commit = run_commit(run)
-    changed = changed_inputs(report)
+    changed = changed_inputs(report) + changed_since(commit)
     if changed:
-        fail(f"files changed since the run read them: {', '.join(changed)}")
+        fail(f"files changed since the run: {', '.join(sorted(set(changed)))}")
     drawn, schematic = transistor_view(report)
     table = values(run)
     areas, outline = cell_areas(build)

@@ -134,7 +134,7 @@ Process Specification, section 2.1), and the main device's body effect is gone.
 ## Results
 
 The figures below come from the whole `signoff run signoff/halsh.toml` of one `.ci/run` on a fresh
-clone at commit ea894e8, with an empty HOME, on this machine with 8 cores. That CI run took 1223 s of
+clone at commit 7827290, with an empty HOME, on this machine with 8 cores. That CI run took 1208 s of
 wall time, with the three drawn cells' own sign-off runs beside the whole circuit, and ended SIGNOFF
 PASS: every row met, and all three planted faults of the whole circuit caught. The
 [datasheet](doc/datasheet.md) was written from the same run by `make datasheet`, and
@@ -234,28 +234,28 @@ From `make switches` (the switches_ron testbench on the schematic at ss, -20 °C
 
 CPU seconds are ngspice's own analysis time, summed over every deck of the bench at every corner and
 sample of the same run. Time points are the accepted transient steps. The logic and flow benches run no
-ngspice: the logic bench takes a few seconds and the flow about a minute. The whole run takes 124 CPU
+ngspice: the logic bench takes a few seconds and the flow about a minute. The whole run takes 122 CPU
 minutes of ngspice, over the plan's 90-minute budget, because slow_hot adds a quarter and the extracted
 cells cost more per time point than the schematics even with their fingers merged. The whole `.ci/run`
-stays within 30 minutes of wall time on 8 cores (1223 s in the run above).
+stays within 30 minutes of wall time on 8 cores (1208 s in the run above).
 
 | Bench | Runs | CPU seconds | Time points |
 |---|---|---|---|
-| droop | 4 | 86 | 19480 |
+| droop | 4 | 93 | 19480 |
 | flow | 1 | no ngspice run | |
-| gain | 4 | 148 | 29334 |
-| hold | 4 | 327 | 63079 |
+| gain | 4 | 143 | 29334 |
+| hold | 4 | 376 | 63079 |
 | logic | 1 | no ngspice run | |
-| model | 1 | 475 | 119569 |
-| noise | 4 | 396 | 113552 |
-| offset | 40 | 2833 | 708615 |
-| settle | 4 | 219 | 50534 |
-| sfdr | 4 | 844 | 205170 |
-| stability | 4 | 1196 | 341195 |
-| startup | 4 | 326 | 74560 |
-| testmode | 2 | 399 | 95987 |
-| trim | 4 | 206 | 51323 |
-| all | | 7453 (124.2 minutes) | |
+| model | 1 | 476 | 119569 |
+| noise | 4 | 379 | 113552 |
+| offset | 40 | 2665 | 708615 |
+| settle | 4 | 181 | 50534 |
+| sfdr | 4 | 804 | 205170 |
+| stability | 4 | 1158 | 341195 |
+| startup | 4 | 382 | 74560 |
+| testmode | 2 | 439 | 95987 |
+| trim | 4 | 221 | 51323 |
+| all | | 7317 (122.0 minutes) | |
 
 ## Checks not written
 

@@ -13,7 +13,7 @@ signal. In hold each capacitor is flipped around a folded-cascode OTA with gain-
 switched-capacitor common-mode feedback, so the gain is 1/(1 + 1/(Aβ)) and does not depend on capacitor
 matching. A 5-bit current-steering DAC injects the offset trim into the OTA's folding nodes.
 
-Every figure here comes from the whole `signoff run signoff/halsh.toml` on commit ea894e8607cc, which ended SIGNOFF PASS, and this page was written from that run by tools/datasheet.py.
+Every figure here comes from the whole `signoff run signoff/halsh.toml` on commit 782729069486, which ended SIGNOFF PASS, and this page was written from that run by tools/datasheet.py.
 
 ## Block diagram
 
@@ -196,23 +196,23 @@ The three drawn cells take 0.035 mm². The floorplan layout/halsh_core.tcl place
 
 ## Plots
 
-**Held output against input** (bench hold at tt, extracted core, run on ea894e8607cc)
+**Held output against input** (bench hold at tt, extracted core, run on 782729069486)
 
 ![Held output against input](plots/held.png)
 
-**Spectrum of the 32-sample transistor record beside the 4096-point model record** (benches sfdr and model at tt, the transistor record from the extracted core and the model record with its noise on, run on ea894e8607cc)
+**Spectrum of the 32-sample transistor record beside the 4096-point model record** (benches sfdr and model at tt, the transistor record from the extracted core and the model record with its noise on, run on 782729069486)
 
 ![Spectrum of the 32-sample transistor record beside the 4096-point model record](plots/spectra.png)
 
-**Settling of the hold** (bench settle at slow_cold, the slowest corner, extracted core, run on ea894e8607cc)
+**Settling of the hold** (bench settle at slow_cold, the slowest corner, extracted core, run on 782729069486)
 
 ![Settling of the hold](plots/settling.png)
 
-**Offset against trim code** (bench trim at tt, extracted core, run on ea894e8607cc)
+**Offset against trim code** (bench trim at tt, extracted core, run on 782729069486)
 
 ![Offset against trim code](plots/trim.png)
 
-**Output noise spectral density in hold** (bench noise at fast_hot and 85 °C, the noisiest corner, extracted core, run on ea894e8607cc)
+**Output noise spectral density in hold** (bench noise at fast_hot and 85 °C, the noisiest corner, extracted core, run on 782729069486)
 
 ![Output noise spectral density in hold](plots/noise.png)
 
