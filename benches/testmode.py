@@ -156,7 +156,7 @@ def main():
               file=sys.stderr)
 
     # group readings and trim
-    values = {name: held_output(plot, falls) for name, falls in group_falls.items()}
+    values = testmode.readings(time, plot["v(outp)"] - plot["v(outn)"], group_falls, READ_DELAY)
     for name, readings in values.items():
         print(f"{name}: " + " ".join(f"{1e3 * value:.4f}" for value in readings) + " mV", file=sys.stderr)
     worst, spread = testmode.worst_spread(values)
