@@ -3,14 +3,21 @@
 CONFIG ?= signoff/halsh.toml
 BENCH ?= hold
 CORNER ?= tt
-PYTHON ?= python3
+VENV = build/venv
+PYTHON ?= $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all build test sim signoff datasheet blocks switches crossings cases layout extracted pictures clean
 
 all: test
 
+# Create the Python environment when it is missing
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+
 # check that every Python source compiles
-build:
+build: $(VENV)/bin/python
 	$(PYTHON) -m compileall -q python benches tests
 
 test: build
@@ -19,15 +26,13 @@ test: build
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The datasheet names the commit that the whole run was made on.
-signoff:
-	mkdir -p build/signoff
-	git describe --always --dirty --abbrev=12 > build/signoff/$(basename $(notdir $(CONFIG))).commit
-	signoff run $(CONFIG)
+# every configuration, the drawn cells' beside the whole circuit; the datasheet names the commit of the run
+signoff: $(VENV)/bin/python extracted
+	tools/signoff_all.sh
 
 # doc/datasheet.md and its plots from the last whole run (BUILD=path/to/build for a run made elsewhere)
 BUILD ?= build
-datasheet:
+datasheet: $(VENV)/bin/python
 	$(PYTHON) tools/datasheet.py --build $(BUILD)
 
 BLOCKS = benches/blocks/blocks.toml
@@ -43,11 +48,11 @@ switches:
 	signoff sim $(BLOCKS) switches_ron --corner slow_cold
 
 # each block's shortest testbench at the crossings beyond the four corners, into doc/crossings.md
-crossings:
+crossings: $(VENV)/bin/python
 	$(PYTHON) tools/crossings.py
 
-# drawn cells, from their Magic scripts into build/layout, and the floorplan of the three as halsh_core
-LAYOUT_CELLS ?= halsh_caps halsh_switches halsh_ota halsh_core
+# drawn cells, from their Magic scripts into build/layout, the macro halsh_top after the six blocks
+LAYOUT_CELLS ?= halsh_caps halsh_switches halsh_ota halsh_bias halsh_clkgen halsh_trimdac halsh_top
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -62,13 +67,14 @@ layout:
 		if grep -q "^Error" build/layout/$$cell.log || [ ! -s build/layout/$$cell.mag ] \
 			|| [ ! -s build/layout/$$cell.gds ]; then \
 			echo "layout of $$cell failed, see build/layout/$$cell.log"; exit 1; fi; \
+		"$${PYTHON_EXE:-python3}" tools/resistor_layers.py build/layout/$$cell.gds || exit 1; \
 	done
 
 # extracted netlists of the drawn MOS cells with their parallel fingers merged, which the whole-circuit
 # benches simulate (three times fewer PSP instances)
 MERGED_CELLS = halsh_ota halsh_switches
 
-extracted: layout
+extracted: $(VENV)/bin/python layout
 	for cell in $(MERGED_CELLS); do \
 		signoff extract signoff/$$cell.toml $$cell || exit 1; \
 		PYTHONPATH=python $(PYTHON) -m halsh.fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \

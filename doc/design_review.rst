@@ -5,7 +5,8 @@ The plan of halsh was reviewed once before any design work, by reading the speci
 locked limits and the plan and working concrete cases through them by hand. A second reading of
 the plan added one case on the trim-step measurement, and a reading of the plan for the controller,
 the model and the test mode added cases I1 and I5. After the first whole circuit, a review of its
-netlists, benches and waveforms added cases Q1 to Q6. The table keeps each fault that held, the
+netlists, benches and waveforms added cases Q1 to Q6. A review of the drawn core added D1 to D3,
+and a review of the plan for the drawn macro, four channels and power-down added P1 to P5. The table keeps each fault that held, the
 fix that the design or its benches carry, and the test or run that covers it. Where the covering
 part is not built yet, the case stands on the pending list (signoff/pending).
 
@@ -174,3 +175,51 @@ part is not built yet, the case stands on the pending list (signoff/pending).
      - No own script. The README lists it among the checks not written, with this reason.
      - The planted layout fault switches_no_substrate_ties leaves out the substrate ties of
        halsh_switches, and signoff's drc must report rule LU.b.
+   * - D1
+     - N1 of each bootstrapped switch floated above VDD in track, because MN10 is off and N1
+       follows the boosted gate through the drain junction of MN7. In switches_tran at fast_hot N1
+       of the N side reached 1.62 V, so MN10 saw 1.62 V from drain to source, 30 mV inside the
+       process limit.
+     - Degrades margin (device voltage)
+     - MP11 (PMOS 0.5/0.13) from N1 to VDD on ENB makes N1 the output of an inverter with MN10, so
+       N1 is driven to VDD in track. N1 of either switch now peaks at 1.43 V at fast_hot (1.32 V
+       supply) in ``signoff sim benches/blocks/blocks.toml switches_tran --corner fast_hot``, and
+       MN7 sees at most 1.20 V from drain to source.
+     - switches_stress prints the worst pair at every corner, and the row device_voltage of
+       ``signoff run signoff/halsh_switches.toml`` holds it at 1.65 V or less on the extracted
+       layout: 1.565 V at fast_hot, now the SEL = 01 decode gate at every corner. The crossings
+       (doc/crossings.md) were not run again on this change.
+   * - D2
+     - Set-up on a fresh machine took more than two commands: ``make test`` ran the system Python,
+       which may lack the packages in requirements.txt, and ``make signoff`` needed
+       ``make extracted`` first.
+     - Breaks the two-command set-up
+     - Both targets create build/venv from requirements.txt when it is missing and run inside it,
+       and ``make signoff`` draws the layouts and writes the extracted netlists first. The README's
+       Getting started gives the two commands, and .ci/run calls them.
+     - .ci/run on a clean clone with an empty HOME, which runs exactly ``make test`` and
+       ``make signoff``.
+   * - D3
+     - ota_fold, ota_start and ota_tran still used an older stand-in for VBNC and VBPC (a cascode
+       unit on an ideal 0.16 V) and a 1 pF differential load, and their figures in the notes
+       predated the bias change.
+     - Stale figures
+     - The three testbenches now use the stand-in of ota_ac (an NMOS diode 0.5/0.7 and a PMOS diode
+       0.7/0.5 at 2.5 µA) and the 2 pF differential output capacitor, and their figures in the
+       OTA's notes were renewed.
+     - The OTA's notes name the runs, ``signoff sim benches/blocks/blocks.toml BENCH --corner C`` for
+       tt, slow_cold and fast_hot, the loop that ``make blocks`` runs.
+   * - P1
+     - The well of the main device MS sat on its own input. While the switch is off and SIG dips
+       below the input, its drain junction on SIG is forward-biased: with the input stepped by 0.5 V
+       in hold the input drew 17.7 nA at fast_hot and 14.4 nA at slow_hot. With four channels an
+       off channel's junction would be forward-biased by up to 0.8 V when PH1 falls.
+     - Breaks off_input_current, threatens crosstalk (four channels)
+     - MS moves into the isolated well of MN3 and MN8 on X. MN1 holds X, and so the well, at VSS
+       while the switch is off, and MN3 holds it at the input while the switch is on, so the body
+       still follows the source. The input current in hold falls to 3.33 nA at fast_hot and
+       0.061 nA at slow_hot (switches_stress on the extracted layout), and the held error at
+       fast_hot in switches_tran from 1.02 to 0.47 mV.
+     - switches_stress prints hold_input_na at every corner, and the switches' notes give the
+       figures before and after. The scan bench, which shows the junctions of the off channels,
+       comes with the four channels and is not built yet.

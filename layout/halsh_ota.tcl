@@ -334,7 +334,7 @@ foreach sx $reserved {
 
 # Draw one spine at a slot
 proc spine {n s} {
-    global axis spine_pitch ty tx where
+    global axis spine_pitch ty tx where spine_at
     set sx [expr {$axis + $s * $spine_pitch}]
     set ys {}
     foreach k $where($n) {
@@ -344,6 +344,7 @@ proc spine {n s} {
     }
     rect metal4 [expr {$sx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
         [expr {$sx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    set spine_at($n) [list $sx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
     puts "spine $n at x = $sx"
 }
 
@@ -375,6 +376,34 @@ foreach n [lsort [array names where]] {
     spine $n $s
 }
 
+# Give the ports with one track a spine too
+# Slots 16 to 19 and -16 to -18 stay clear of the bottom capacitors' stacks, which a spine to the
+# lower edge passes.
+set ports {VDD VSS INP INN OUTP OUTN FOLDP FOLDN VBP VBPC VBNC VBN VCM PH1 PH1B PH2 PH2B}
+foreach {n s} {INN -10 INP 10 VBP -18 VBPC -17 VBNC -16 PH1 16 PH1B 17 PH2 18 PH2B 19} {
+    if {$s in $used} {puts "Error: slot $s of $n is taken"}
+    lappend used $s
+    spine $n $s
+}
+
+# Run each port's spine to an edge, INP and INN up to the summing-node routes and the rest down
+units microns
+select top cell
+lassign [box values] - bottom - top
+select clear
+set bottom [expr {$bottom - 1.0}]
+set top [expr {$top + 1.0}]
+foreach n $ports {
+    lassign $spine_at($n) sx low high
+    if {$n in {INP INN}} {
+        rect metal4 [expr {$sx - 0.2}] $high [expr {$sx + 0.2}] $top
+        set port_at($n) [list $sx [expr {$top - 0.3}]]
+    } else {
+        rect metal4 [expr {$sx - 0.2}] $bottom [expr {$sx + 0.2}] $low
+        set port_at($n) [list $sx [expr {$bottom + 0.3}]]
+    }
+}
+
 # Paint the tracks
 for {set k 0} {$k <= $nrows} {incr k} {
     foreach n $tracks($k) {
@@ -388,21 +417,24 @@ for {set k 0} {$k <= $nrows} {incr k} {
     }
 }
 
-# Label the ports in the schematic's order, then the boost outputs
+# Label the ports in the schematic's order at their spine ends, then the boost outputs
 # Plain labels keep GBP and GBN in the extracted netlist, where a bench breaks the boost loop.
-set ports {VDD VSS INP INN OUTP OUTN FOLDP FOLDN VBP VBPC VBNC VBN VCM PH1 PH1B PH2 PH2B}
 set index 1
-foreach n [concat $ports GBP GBN] {
+foreach n $ports {
+    lassign $port_at($n) lx ly
+    box [format %.3fum [expr {$lx - 0.2}]] [format %.3fum [expr {$ly - 0.2}]] \
+        [format %.3fum [expr {$lx + 0.2}]] [format %.3fum [expr {$ly + 0.2}]]
+    label $n c metal4
+    select area label
+    port make $index
+    select clear
+    incr index
+}
+foreach n {GBP GBN} {
     lassign $label_at($n) lx ly
     box [format %.3fum [expr {$lx - 0.28}]] [format %.3fum [expr {$ly - 0.1}]] \
         [format %.3fum [expr {$lx - 0.12}]] [format %.3fum [expr {$ly + 0.1}]]
     label $n c metal3
-    if {$n in $ports} {
-        select area label
-        port make $index
-        select clear
-        incr index
-    }
 }
 
 # Save the cell, its devices and the GDS

@@ -129,7 +129,7 @@ set subgap [expr {1.0 + 0.3 + $ringoutside + $ringoverlap + $holemargin + $tiere
 
 # Draw the bottom-plate switches and bootstrap devices
 # MS, MN3, MN8 and MN7 reach the boosted gate, so they stand in isolated p-wells at the outer end of the
-# row, one well for each bulk net.
+# row, one well for each bulk net. MS shares the well of MN3 and MN8 on X.
 mirrored boot 0.35 [list \
     [list mb nmos 2 0.15 2 PH1A [fingers 2 SUMP|SUMN VCMI]] \
     [list md nmos 2 0.15 1 PH1AB {SUMP|SUMN SUMP|SUMN}] \
@@ -138,12 +138,11 @@ mirrored boot 0.35 [list \
     [list mn10 nmos 0.5 0.13 1 ENINB {bsp.n1|bsn.n1 VSS}] \
     $subgap \
     [list ms nmos 2 0.13 4 bsp.g|bsn.g [fingers 4 SIGP|SIGN INP|INN]] \
-    $isogap \
     [list mn3 nmos 2 0.13 1 bsp.g|bsn.g {bsp.x|bsn.x INP|INN}] \
     [list mn8 nmos 0.5 0.13 1 bsp.g|bsn.g {bsp.p|bsn.p bsp.x|bsn.x}] \
     $isogap \
     [list mn7 nmos 2 0.13 2 VDD {bsp.g|bsn.g bsp.n1|bsn.n1 bsp.g|bsn.g}]]
-set isolated {INP|INN ms bsp.x|bsn.x {mn3 mn8} bsp.n1|bsn.n1 mn7}
+set isolated {bsp.x|bsn.x {ms mn3 mn8} bsp.n1|bsn.n1 mn7}
 
 # Draw the boost-well devices, one island on Y a side over the main switch
 mirrored bootp 10.0 [list \
@@ -188,6 +187,7 @@ lappend logic_n \
 inline logic $logic_n
 
 set logic_p [list \
+    {bsp.mp11 pmos 0.5 0.13 1 ENINB {bsp.n1 VDD}} \
     {bsp.mp5 pmos 0.5 0.13 1 ENIN {bsp.p VDD}} \
     {msp1 pmos 1 0.13 1 SEL1 {S1B VDD}} \
     {msp0 pmos 1 0.13 1 SEL0 {S0B VDD}}]
@@ -199,7 +199,8 @@ lappend logic_p \
     {mep2 pmos 1 0.5 1 END1 {END2 VDD}} \
     {mep3 pmos 2 0.13 1 ENIN {ENINX VDD}} \
     {mep4 pmos 2 0.13 1 END2 {ENINX VDD}} \
-    {bsn.mp5 pmos 0.5 0.13 1 ENIN {bsn.p VDD}}
+    {bsn.mp5 pmos 0.5 0.13 1 ENIN {bsn.p VDD}} \
+    {bsn.mp11 pmos 0.5 0.13 1 ENINB {bsn.n1 VDD}}
 inline logicp $logic_p
 
 # List the rows from the bottom, with their wells
@@ -473,6 +474,17 @@ dict for {key span} $extent {
 foreach net {bsp.x bsp.y bsn.x bsn.y} {
     dict lappend trunky $net none
 }
+
+# Give every port a trunk to the lower edge, where the level above reaches it
+# The summing-node trunks leave downwards through the mirrored hold rows, because upwards they would
+# pass the select decode, whose nets lie on one side only.
+set ports {VDD VSS INP INN REFP REFN VCM VCMI SEL1 SEL0 PH1 PH1B PH1A PH1AB PH2 PH2B
+    SIGP SIGN SUMP SUMN OUTP OUTN}
+foreach net $ports {
+    if {[llength [dict get $trunky $net]] < 2} {
+        dict lappend trunky $net none
+    }
+}
 proc trunked {nets} {
     global trunky
     set result {}
@@ -519,6 +531,12 @@ dict for {key span} $extent {
     if {$high - $low < 0.8} {
         set high [expr {$low + 0.8}]
     }
+
+    # Span the summing-node tracks symmetrically, so that both cross the same centre trunks
+    if {$net in {SUMP SUMN}} {
+        set high [expr {max(-$low, $high)}]
+        set low [expr {-$high}]
+    }
     rect metal3 [expr {$low - 0.145}] [expr {$y - 0.145}] [expr {$high + 0.145}] [expr {$y + 0.145}]
 }
 
@@ -563,40 +581,36 @@ foreach which {p n} sign {-1 1} {
     dict set platey bs$which.y $yy
 }
 
-# Paint the trunks
+# Find the lower edge before the port trunks leave it
+select top cell
+lassign [box values] - bottom
+select clear
+set bottom [expr {$bottom - 1.0}]
+
+# Paint the trunks, each port's on to the lower edge
+set ends [dict create]
 dict for {net ys} $trunky {
     if {[llength $ys] < 2} continue
     set ys [lsearch -all -inline -not $ys none]
     if {[dict exists $platey $net]} {
         lappend ys [dict get $platey $net]
     }
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
     set x [dict get $trunkx $net]
-    rect metal4 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+    if {$net in $ports} {
+        set low $bottom
+        dict set ends $net [list $x [expr {$bottom + 0.2}]]
+    }
+    rect metal4 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
 }
 
-# Label the ports in the schematic's order
-set ports {VDD VSS INP INN REFP REFN VCM VCMI SEL1 SEL0 PH1 PH1B PH1A PH1AB PH2 PH2B
-    SIGP SIGN SUMP SUMN OUTP OUTN}
+# Label the ports in the schematic's order at their trunk ends
 set index 1
 foreach net $ports {
-    if {[llength [dict get $trunky $net]] > 1} {
-        set x [dict get $trunkx $net]
-        set ys [dict get $trunky $net]
-        set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
-        box [g [expr {$x - 0.1}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.1}]]
-        label $net n metal4
-    } else {
-        dict for {key span} $extent {
-            set band [join [lrange [split $key .] 0 1] .]
-            if {[join [lrange [split $key .] 2 end] .] eq $net} break
-        }
-        set x [lindex $span 0]
-        set y $ty($band.$net)
-        box [g [expr {$x - 0.1}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.1}]]
-        label $net n metal3
-    }
+    lassign [dict get $ends $net] x y
+    box [g [expr {$x - 0.1}]] [g [expr {$y - 0.2}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.2}]]
+    label $net n metal4
     port make $index
     incr index
 }

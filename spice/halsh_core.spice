@@ -11,13 +11,4 @@ xcaps SIGP SUMP SIGN SUMN OUTP OUTN VSS halsh_caps
 * SUMP feeds the inverting input so that the flip-around loop is negative
 xota VDD VSS SUMN SUMP OUTP OUTN FOLDP FOLDN VBP VBPC VBNC VBN VCM PH1 PH1B PH2 PH2B halsh_ota
 
-* routes between the drawn cells
-* Each cell's own wiring comes from its extraction. The core is not drawn as one cell, so the routes that join
-* the three cells carry estimated loads of about 100 um of Metal3 each.
-XWSIGP SIGP VSS cparasitic c=20f
-XWSIGN SIGN VSS cparasitic c=20f
-XWSUMP SUMP VSS cparasitic c=20f
-XWSUMN SUMN VSS cparasitic c=20f
-XWOUTP OUTP VSS cparasitic c=20f
-XWOUTN OUTN VSS cparasitic c=20f
 .ends halsh_core

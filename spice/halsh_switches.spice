@@ -83,9 +83,11 @@ XMP A ENB B VDD sg13_lv_pmos w=6u l=0.3u
 
 * bootstrapped switch
 .subckt halsh_switches_boot IN OUT EN ENB ENX VDD VSS
-* 8/0.13 at Vgs 1.0 V, 0.10 kohm worst at slow_cold with the body on IN
-* isolated p-well on IN, so the boosted gate sees about VDD to its bulk
-XMS OUT G IN IN sg13_lv_nmos w=8u l=0.13u
+* 8/0.13 at Vgs 1.0 V, 0.10 kohm worst at slow_cold with the body following IN
+* Its isolated p-well is shared with MN3 and MN8 on X. MN3 holds X at IN while the switch is on, so the body
+* follows the source, and MN1 holds it at VSS while off, so both junctions stay reverse-biased whatever IN and
+* OUT do.
+XMS OUT G IN X sg13_lv_nmos w=8u l=0.13u
 * 0.43 pF, ten times the gate load, keeps Vgs at 90 to 93 % of VDD
 XCB Y X cap_cmim w=17u l=17u
 
@@ -109,5 +111,7 @@ XMN9 P EN X VSS sg13_lv_nmos w=0.5u l=0.13u
 * N1 does, which limits the drain-source step on MN7 at turn-off. Its isolated p-well sits on N1, so the
 * drain on G stays within G - N1 of its bulk.
 XMN7 G VDD N1 N1 sg13_lv_nmos w=4u l=0.13u
+* N1 is driven in track too, as an inverter output, so it cannot follow the boosted gate above VDD
 XMN10 N1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP11 N1 ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends halsh_switches_boot

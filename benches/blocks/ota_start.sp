@@ -5,17 +5,15 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 vcmi vcmi 0 {vdd/4}
 
-* bias stand-in from the reference units
+* bias stand-in, the same as in ota_ac
 ibn 0 vbn 2.5u
 xbn vbn vbn 0 0 sg13_lv_nmos w=5u l=2u
 ibp vbp 0 2.5u
 xbp vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u
 ibnc 0 vbnc 2.5u
-xbnc vbnc vbnc nsrc 0 sg13_lv_nmos w=5u l=0.5u
-vnsrc nsrc 0 0.16
+xbnc vbnc vbnc 0 0 sg13_lv_nmos w=0.5u l=0.7u
 ibpc vbpc 0 2.5u
-xbpc vbpc vbpc psrc vdd sg13_lv_pmos w=10u l=0.5u
-vpsrc vdd psrc 0.16
+xbpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.7u l=0.5u
 
 * phases, 1 MHz
 vph1 ph1 0 pulse({vdd} 0 497n 0.2n 0.2n 500n 1u)
@@ -60,7 +58,7 @@ csig_p sigp 0 0.1p
 csig_n sign 0 0.1p
 cl_p outp 0 2p
 cl_n outn 0 2p
-cl_d outp outn 1p
+cl_d outp outn 2p
 
 * wrong cmfb charge forced by the bench
 * Off in the first run, pulsed high for 100 ns in the second.

@@ -66,6 +66,7 @@ Rsn sumn vcmi 1g
 set num_threads=1
 
 * save the ports and the inner nets of every device
+save v(srcp) v(srcn)
 save v(vdd) v(inp) v(inn) v(refp) v(refn) v(vcm)
 save v(vcmi) v(sel1) v(sel0) v(ph1) v(ph1b) v(ph1a)
 save v(ph1ab) v(ph2) v(ph2b) v(sigp) v(sign) v(sump)
@@ -168,7 +169,7 @@ set devices = ( $devices xmep3 eninx enin vdd vdd )
 set devices = ( $devices xmep4 eninx end2 vdd vdd )
 
 * bootstrapped switches
-set devices = ( $devices xbsp.xms sigp xbsp_g inp inp )
+set devices = ( $devices xbsp.xms sigp xbsp_g inp xbsp_x )
 set devices = ( $devices xbsp.xmn1 xbsp_x eninx vss vss )
 set devices = ( $devices xbsp.xmp2 xbsp_y xbsp_g vdd xbsp_y )
 set devices = ( $devices xbsp.xmn3 xbsp_x xbsp_g inp xbsp_x )
@@ -178,7 +179,8 @@ set devices = ( $devices xbsp.xmn8 xbsp_p xbsp_g xbsp_x xbsp_x )
 set devices = ( $devices xbsp.xmn9 xbsp_p enin xbsp_x vss )
 set devices = ( $devices xbsp.xmn7 xbsp_g vdd xbsp_n1 xbsp_n1 )
 set devices = ( $devices xbsp.xmn10 xbsp_n1 eninb vss vss )
-set devices = ( $devices xbsn.xms sign xbsn_g inn inn )
+set devices = ( $devices xbsp.xmp11 xbsp_n1 eninb vdd vdd )
+set devices = ( $devices xbsn.xms sign xbsn_g inn xbsn_x )
 set devices = ( $devices xbsn.xmn1 xbsn_x eninx vss vss )
 set devices = ( $devices xbsn.xmp2 xbsn_y xbsn_g vdd xbsn_y )
 set devices = ( $devices xbsn.xmn3 xbsn_x xbsn_g inn xbsn_x )
@@ -188,6 +190,7 @@ set devices = ( $devices xbsn.xmn8 xbsn_p xbsn_g xbsn_x xbsn_x )
 set devices = ( $devices xbsn.xmn9 xbsn_p enin xbsn_x vss )
 set devices = ( $devices xbsn.xmn7 xbsn_g vdd xbsn_n1 xbsn_n1 )
 set devices = ( $devices xbsn.xmn10 xbsn_n1 eninb vss vss )
+set devices = ( $devices xbsn.xmp11 xbsn_n1 eninb vdd vdd )
 
 * test mux
 set devices = ( $devices xtcp.xmn sigp encm vcm vss )
@@ -230,7 +233,7 @@ foreach slot 0 1 2 3 4
   set name_$slot = none
   set pair_$slot = none
 end
-let total = 86
+let total = 88
 let count = 0
 while count < total
   let base = 5*count
@@ -285,5 +288,17 @@ echo "max_vds_v = $&max_vds_v"
 echo "max_vgb_v = $&max_vgb_v"
 echo "max_vjb_v = $&max_vjb_v"
 echo "boot_mn7_vds_v = $&boot_mn7_vds_v"
+
+* input current in hold
+* Mean over the last 200 ns of the holds with the inputs swapped (1.3 to 1.5 us) and at VCM (2.3 to 2.5 us),
+* clear of the edges' displacement current.
+let iinp = (v(srcp) - v(inp))/2k
+let iinn = (v(srcn) - v(inn))/2k
+meas tran ip1 avg iinp from=1300n to=1500n
+meas tran in1 avg iinn from=1300n to=1500n
+meas tran ip2 avg iinp from=2300n to=2500n
+meas tran in2 avg iinn from=2300n to=2500n
+let hold_input_na = 1e9*max(max(abs(ip1), abs(in1)), max(abs(ip2), abs(in2)))
+echo "hold_input_na = $&hold_input_na"
 .endc
 .end

@@ -37,6 +37,12 @@ Bcmn outn 0 i={1m*((v(outp)+v(outn))/2-v(vcm))}
 Clp outp 0 2p
 Cln outn 0 2p
 
+* DC paths for the summing nodes
+* Only the capacitors hold SUMP and SUMN while PH1A is low, which leaves the operating point singular now
+* that the well of MS no longer leaks onto them. The nodes stay near VCMI, so 1 Gohm carries almost nothing.
+Rsp sump vcmi 1g
+Rsn sumn vcmi 1g
+
 .control
 set num_threads=1
 * SIG read 0.5 ns ahead of PH1A, clear of the bottom-plate injection
@@ -150,7 +156,27 @@ echo "boot_gate_max = $&boot_gate_max"
 echo "boot_well_fwd_mv = $&boot_well_fwd_mv"
 echo "boot_plate_min_mv = $&boot_plate_min_mv"
 let hold_drift_uv = 1e6*worst_drift
+
+* input current in hold
+* Mean over the last 300 ns of each hold, clear of the edges' displacement current.
+let iinp = (v(srcp) - v(inp))/2k
+let iinn = (v(srcn) - v(inn))/2k
+let hold_input_na = 0
+let k = 1
+while k < 7
+  let t1 = k*1u - 310n
+  let t2 = k*1u - 10n
+  meas tran ip avg iinp from=$&t1 to=$&t2
+  meas tran in avg iinn from=$&t1 to=$&t2
+  let hold_input_na = max(hold_input_na, 1e9*max(abs(ip), abs(in)))
+  let k = k + 1
+end
+* N1 of both bootstrapped switches
+let n1n = v(x2.xbsn.n1)
+let boot_n1_max = max(vecmax(win*n1), vecmax(win*n1n))
 echo "hold_drift_uv = $&hold_drift_uv"
+echo "hold_input_na = $&hold_input_na"
+echo "boot_n1_max = $&boot_n1_max"
 echo "track_err_mv = $&track_err_mv"
 echo "track_lag_ns = $&track_lag_ns"
 echo "sel01_sigp_mv = $&sel01_sigp_mv"

@@ -81,13 +81,15 @@ a sequence. doc/notes/halsh_ctrl.md gives the timing.
 You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout, Icarus Verilog 13,
 Yosys with read_slang, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`, Python 3 with
 the packages in requirements.txt, GNU make, and `signoff`, the project's sign-off command, which judges
-every figure against the locked limits. The normal work takes three commands:
+every figure against the locked limits. On a fresh machine two commands set up and check everything:
 
 ```
-make extracted    # draw the three layout cells, extract them and merge their parallel fingers
-make signoff      # the main job: signoff run signoff/halsh.toml, every bench at every corner
-make test         # the tests of the Python measurement code
+make test         # create build/venv from requirements.txt, then run the tests of the Python code
+make signoff      # draw and extract the layouts, then sign off every configuration in signoff/
 ```
+
+Both create build/venv when it is missing and run inside it, and `make signoff` draws the layout cells
+and writes their extracted netlists before it signs off.
 
 `make sim BENCH=hold CORNER=tt` runs one bench at one corner while you work, and
 `signoff run signoff/halsh_ota.toml` (likewise halsh_switches and halsh_caps) signs off one drawn cell.

@@ -64,6 +64,63 @@ The testbench bias_ramp ramps the supply over 1 ms (`signoff sim benches/blocks/
 - Start-up. With VBP held at VDD and NC at VSS for 2 us and then released, a core without XMS3 stays off at tt and slow_cold. With the start-up branch, NC passes 0.15 V within 55 ns of the release at all three corners. This check needs the core nodes on ports, so it is not one of the testbenches.
 - Divider impedance. Four 88 kohm segments settled VCMI with a 0.5 us time constant. The segments are now 44 kohm.
 
+## Layout
+
+The cell is drawn by layout/halsh_bias.tcl from the kit's generators and is built with `make layout LAYOUT_CELLS=halsh_bias`. Magic writes the rppd and rhigh resistors without EXTBlock, and rhigh without nSD, so the layout target then runs tools/resistor_layers.py on the GDS, which adds both layers over every resistor body in any cell of the hierarchy. The configuration signoff/halsh_bias.toml therefore names build/layout/halsh_bias.gds and not the .mag, because a .mag is judged as the GDS that Magic writes, which lacks them.
+
+Devices sit in three rows under a strip of pads, with the resistor arrays at the right end. The top row holds the PMOS core and its mirrors (10/1 fingers), the MOS decoupling, the trim sinks XMTS and XMTO, the start-up detector and injector (XMS1, XMS3) and the VBNC diode. The middle row holds the core NMOS mirror with its cascodes, the VBN and VBPC devices, the start-up pull-up XMS2 and the Vgs/R branch, and the bottom row holds the 13 trim units with the cascoded 5:1 mirror. Each 20/10 decoupling device is drawn as two 10/10 fingers. The matching devices are placed as follows.
+
+| Group | Order, left to right | Ends |
+|---|---|---|
+| Core PMOS | XMP2 (2 fingers), XMP1, XMP2 (2 fingers) | a dummy at each end of each strip |
+| Core NMOS, XNM | D N1 N1 N2 N2 Q1 Q1 Q1 Q1 N2 N2 N1 N1 D (XMN1, XMN2, XMQ1) | dummies on VSS |
+| XRC | 2 stripes of 21.86 um | a dummy stripe at each end, on VSS |
+| XRV | 6 stripes of 24.11 um | a dummy stripe at each end, on VSS |
+| XRD1 to XRD4 | stripes 1 and 8, 2 and 7, 3 and 6, 4 and 5 of 8 (6.75 um each) | a dummy stripe at each end, on VSS |
+
+The resistor stripes are joined in Metal1 inside a substrate guard ring tied to VSS. Each divider segment is a pair of stripes placed symmetrically about the array's centre, so a linear gradient leaves VCM/VDD and VCMI/VDD unchanged. Every rppd head adds 70 ohm, and a serpentine has two heads for each stripe, so the XRC and XRV stripes are shortened until the drawn resistors equal the schematic's (22.48 and 74.3 kohm at tt and 27 °C). LVS still matches their lengths, 43.72 against 44 um and 144.66 against 146 um, within its 1 % tolerance.
+
+Gates are strapped up in Metal2 to Metal3 tracks in the channel above their row. A contact on a finger 1 um wide or more reaches its track through a Via2 on its own Metal2 strip, with the track running over the row. Narrower fingers, the guard-ring rails and any net that finds no free lane over its row are strapped down to the channel below. A net in more than one channel or row gets a vertical Metal4 spine, and Metal5 and above are left free. The ports are 1.2 um pads of Metal3 under Metal4 along the top edge, labelled on Metal3 in the schematic's port order, with VDD and VSS at both ends. RS, the core net that the whole-circuit benches probe, is brought to a pad of its own with a plain label, so that the level above can label it on metal too. The pad centres, all at y = 34.11 um, are listed below from the same build.
+
+| Pad | x (um) | Pad | x (um) |
+|---|---|---|---|
+| VDD | 0.60, 214.36 | VBT | 92.57 |
+| VSS | 3.80, 211.16 | VCMI | 111.88 |
+| RS | 25.86 | VBN | 125.87 |
+| VBP | 41.48 | VCM | 141.84 |
+| VBNC | 89.37 | VBPC | 172.65 |
+
+The testbench bias_core.sp in benches/blocks holds the block alone. It prints the core current as the voltage across XRC divided by the resistance of XRC at the corner, which it computes from the kit's sheet resistance, TC1 of 170 ppm/K, TC2 of 0.4 ppm/K² and two 70 ohm heads. The limits, 1.5 and 3.7 uA, lie 15 % beyond the slow_cold and fast_hot figures, so that a fault in the resistor or the core mirror shows. The figures below are from `signoff run signoff/halsh_bias.toml --out build/signoff/bias` on the extracted layout.
+
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Core current, row core_current (uA) | 2.382 | 1.772 | 2.473 | 3.223 |
+| Block supply current (uA) | 37.8 | 29.6 | 36.3 | 50.5 |
+| VCM/VDD against 1/2 (%) | +0.007 | +0.005 | +0.003 | −0.054 |
+| VCMI/VDD against 1/4 (%) | +0.078 | +0.025 | +0.026 | +0.177 |
+
+| Figure | Value |
+|---|---|
+| Outline | 215.1 x 34.4 um, from (0, 0.3) |
+| Area, halsh_bias.area_um2 | 7403 um2 |
+| DRC, kit deck, and LVS | pass |
+| Wiring, halsh_bias.wiring_fF | 1312 fF |
+
+The 0.1 % target for the divider ratios is not met at fast_hot, where VCMI/VDD is 0.18 % high. The layout does not cause this. The schematic gives the same figures, and with the eight decoupling fingers commented out of the fast_hot deck of that run (run by hand) both ratios fall within 0.001 %. The error is therefore the gate leakage of XCI1, XCI2, XCM1 and XCM2 into the divider at ff and 85 °C.
+
+The following failures were met while drawing.
+
+- Two Metal2 stubs in a channel clashed (QG beside an NC gate). The script's own check caught it, and the fix was a different order of the PMOS row.
+- Adjacent EXTBlock shapes were 0.12 um apart (EXTB.b, 0.31 um). tools/resistor_layers.py now closes gaps up to 0.32 um between stripes, and does the same for nSD.
+- The resistor generator puts a small Metal2 pad on every head (M2.d). The resistors are now drawn with `vias 0`, and the script places a Via1 with its own pads on each head that reaches a track.
+- Those Via1 were first painted 0.19 um square, and Magic wrote no cut, which left every head open in LVS. They are now painted at Magic's 0.2 um contact size.
+- On the 0.15 and 0.3 um fingers (XMS2, XMS3) the generator leaves 0.063 um² of Metal1 on each contact (M1.d) and a full-length gate contact 0.1 um from it (M1.b). Those fingers now get gate contacts over half the length (`polycov` and `viagate` 50), and their contact metal is widened toward the gate.
+- A Via1 at the end of a 0.2 um stub on the resistor ring ties lacked its Metal2 end cap (M2.c1). A Metal2 pad now covers each of those vias.
+- Once tracks ran over the rows, a contact of a narrow finger whose net had a track over the row got a Via2 above its strip, which left it open in LVS and broke M3.d and V2.c1. The pin and the via are now decided by one rule.
+- Splitting XRC and XRV into stripes of the schematic's length added heads, which made them 0.6 % and 0.95 % higher than the schematic's. The stripes were shortened as described above.
+
+The start-up, ramp and trim testbenches (bias_startup.sp, bias_ramp.sp, trimdac_dc.sp) were not run on the extracted layout.
+
 ## Open problems
 
 - The trim step holds within ±1.1 % at tt, slow_cold and fast_hot only because the process and temperature errors cancel there. At ss and 27 °C the step is 7.4 % high, at ff and 27 °C 7.3 % low, at ss and 85 °C 7.8 % high, and at ff and −20 °C 7.1 % low (same testbench, corners set by hand). The Vgs/R term carries the NMOS threshold spread (±39 mV on a reference near 0.45 V). A ratio of rhigh to rppd cannot replace it, because their corners differ (±25 % against ±10 %).

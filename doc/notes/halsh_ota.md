@@ -46,7 +46,7 @@ The bias block sees about 400 um2 of l = 1 um PMOS gate on VBP, 80 um2 on VBPC, 
 
 The testbenches are in benches/blocks, and each feeds 1 uA into each folding node for the trim DAC at mid code. The hold network is 2.52 pF per side, 0.2 pF on each summing node, 1 kOhm hold switches and 2 pF per side.
 
-ota_ac copies the bias block's output devices and feeds each from an ideal 2.5 uA: VBN and VBP from the reference units, VBNC from an NMOS diode 0.5u/0.7u and VBPC from a PMOS diode 0.7u/0.5u. Its output capacitor is 2 pF differential, and its figures below come from `signoff sim signoff/halsh_ota.toml ota_ac --corner CORNER --schematic`. The bias block itself is left out because the OTA's own configuration judges its rows on extracted netlists, and a row whose bench holds a block that is never drawn fails there. ota_fold, ota_start and ota_tran still stand VBNC and VBPC on an ideal 0.16 V from a cascode unit at 2.5 uA, use 1 pF differential, and were run while the schematic still carried wire loads.
+ota_ac copies the bias block's output devices and feeds each from an ideal 2.5 uA: VBN and VBP from the reference units, VBNC from an NMOS diode 0.5u/0.7u and VBPC from a PMOS diode 0.7u/0.5u. Its output capacitor is 2 pF differential, and its figures below come from `signoff sim signoff/halsh_ota.toml ota_ac --corner CORNER --schematic`. The bias block itself is left out because the OTA's own configuration judges its rows on extracted netlists, and a row whose bench holds a block that is never drawn fails there. ota_fold, ota_start and ota_tran use the same stand-in and the same 2 pF differential output capacitor. Their figures below come from `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` (the loop of `make blocks`) on the current schematic.
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -58,13 +58,15 @@ ota_ac copies the bias block's output devices and feeds each from an ideal 2.5 u
 | Common-mode loop phase margin (deg) | ota_ac | 85.6 | 78.5 | 88.1 |
 | Common-mode loop crossover (MHz) | ota_ac | 8.8 | 10.5 | 6.9 |
 | Input capacitance per side (fF) | ota_ac | 246 | 249 | 243 |
-| Folding node pole (MHz) | ota_fold | 317 | 335 | 292 |
-| Settling to 0.5 mV, 0 to +-0.5 V differential (ns) | ota_tran | 105 | 87 | 116 |
-| Held output for +-0.5 V input (V) | ota_tran | 0.49984 | 0.49984 | 0.49982 |
-| Output common-mode error at the end of hold (mV) | ota_start | 0.36 | 2.46 | 4.46 |
+| Folding node pole (MHz) | ota_fold | 337 | 361 | 306 |
+| Settling to 0.5 mV, 0 to +-0.5 V differential (ns) | ota_tran | 149 | 134 | 168 |
+| Held output for +-0.5 V input (V) | ota_tran | 0.49978 | 0.49977 | 0.49976 |
+| Output common-mode error at the end of hold (mV) | ota_start | 1.24 | 3.42 | 3.62 |
 | Common mode within 10 mV, start from 0 V (us) | ota_start | 0.99 | 0.99 | 0.99 |
 | Common mode within 10 mV, wrong charge forced for 100 ns (us) | ota_start | 3.99 | 3.99 | 3.99 |
-| Supply current (uA) | ota_tran | 96.1 | 94.0 | 97.7 |
+| Supply current (uA) | ota_tran | 95.9 | 93.6 | 97.7 |
+
+Settling in ota_tran takes 44 to 52 ns longer than in the earlier runs with a 1 pF differential load, because the load that the hold loop drives has doubled. The settle row of the whole circuit is judged on the real hold network, not on this testbench.
 
 gm1 is the differential current into the folding nodes, held at AC ground at 1 kHz, over the differential input, so it reads the same on the extracted netlist, whose devices are renumbered. Phase margins come from Middlebrook double injection at the OTA inputs (hold loop) and from the output common-mode impedance with the CMFB node grounded at AC and not grounded (common-mode loop). The common-mode loop is measured in the hold configuration with pair B on the outputs. Moving 0.5 uA from FOLDN to FOLDP shifted the held output by +2.66 mV at tt, which gives beta times gm1 of 376 uS (beta about 0.84).
 

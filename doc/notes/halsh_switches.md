@@ -21,13 +21,13 @@ SEL is decoded by four NAND3 gates with PH1, so a path closes only while PH1 is 
 
 ## Bootstrapped switch
 
-The main device is an NMOS 8/0.13. While the switch is off, a 0.43 pF cap_cmim (17 x 17 um) is charged to VDD between Y and X. When it turns on, MP4 places the capacitor between the input and the gate, so Vgs stays at 90 to 93 % of VDD over the input range. Between gate and channel every device sees at most about VDD in steady state. The boosted net G rises to VDD plus the input, so every NMOS with a terminal on G stands in an isolated p-well on its own low-side node: MS on IN, MN3 and MN8 on X, and MN7 on N1 (see Device voltages). MN7 protects MN10 from the boosted gate, and the wells of MP2 and MP4 sit on Y. The bottom plate X is released a few hundred picoseconds after the gate starts to rise (ENINX from a NAND of ENIN with its delayed copy), otherwise charging the gate pulls X below VSS.
+The main device is an NMOS 8/0.13. While the switch is off, a 0.43 pF cap_cmim (17 x 17 um) is charged to VDD between Y and X. When it turns on, MP4 places the capacitor between the input and the gate, so Vgs stays at 90 to 93 % of VDD over the input range. Between gate and channel every device sees at most about VDD in steady state. The boosted net G rises to VDD plus the input, so every NMOS with a terminal on G stands in an isolated p-well on its own low-side node: MS, MN3 and MN8 share one well on X, and MN7 stands on N1 (see Device voltages). MN7 protects MN10 from the boosted gate, and MP11 with MN10 forms an inverter on ENB that drives N1 to VDD in track, so N1 never follows the boosted gate above VDD. The wells of MP2 and MP4 sit on Y. The bottom plate X is released a few hundred picoseconds after the gate starts to rise (ENINX from a NAND of ENIN with its delayed copy), otherwise charging the gate pulls X below VSS.
 
 ## Sizes
 
 | Switch | Devices | Reason |
 |---|---|---|
-| Bootstrapped input | NMOS 8/0.13 in its own well, boost capacitor 0.43 pF | 0.10 kohm worst at slow_cold, 1 % spread |
+| Bootstrapped input | NMOS 8/0.13 in the well on X, boost capacitor 0.43 pF | 0.10 kohm worst at slow_cold, 1 % spread |
 | Bottom plate | NMOS 4/0.15, dummy 2/0.15 on PH1AB | 0.47 kohm at VCMI, small channel charge |
 | Hold | NMOS 10/0.5 with PMOS 20/0.3 | 0.68 kohm worst at slow_cold |
 | Output short | NMOS 4/0.5 with PMOS 8/0.3 | 2.4 kohm at VCM, slow_cold |
@@ -39,9 +39,9 @@ The testbench benches/blocks/switches_ron.sp holds the phases at DC levels and s
 
 | Figure (ohm) | Limit at slow_cold | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Bootstrapped input, INP side, max | 300 | 85 | 101 | 86 |
-| Bootstrapped input, INN side, max | 300 | 87 | 104 | 87 |
-| Bootstrapped spread, max/min - 1 (%) | 30 | 0.8 | 1.1 | 1.4 |
+| Bootstrapped input, INP side, max | 300 | 83 | 99 | 86 |
+| Bootstrapped input, INN side, max | 300 | 85 | 102 | 87 |
+| Bootstrapped spread, max/min - 1 (%) | 30 | 0.8 | 1.2 | 2.4 |
 | Hold, VCM +- 0.25 V, max | 2000 | 266 | 683 | 172 |
 | Output short at VCM | 5000 | 1086 | 2359 | 775 |
 | Test mux, VCM +- 0.2 V, max | 10000 | 1614 | 3988 | 1059 |
@@ -58,18 +58,20 @@ The testbench benches/blocks/switches_tran.sp runs halsh_clkgen, this block and 
 | SEL = 01, SIG from VCM (mV) | 0.001 | 0.005 | 0.001 |
 | SEL = 10, SIGP - SIGN from +0.4 V (mV) | 0.001 | 0.000 | 0.001 |
 | SEL = 11, SIGP - SIGN from -0.4 V (mV) | 0.001 | 0.002 | 0.000 |
-| Held output against the sample, worst (mV) | 0.05 | 0.16 | 1.02 |
-| Hold drift over 400 ns (uV) | 94 | 160 | 51 |
-| Boosted gate, highest (V) | 1.96 | 1.80 | 2.11 |
-| Gate-oxide voltage above VDD, transient (mV) | 46 | 72 | 251 |
-| Drain-source voltage above VDD, transient (mV) | 45 | 111 | 250 |
-| Boost capacitor bottom plate, lowest (mV) | -48 | -48 | -57 |
+| Held output against the sample, worst (mV) | 0.05 | 0.16 | 0.47 |
+| Hold drift over 400 ns (uV) | 94 | 159 | 52 |
+| Input current in hold, worst mean over 300 ns (nA) | 0.88 | 0.86 | 3.72 |
+| Boosted gate, highest (V) | 1.98 | 1.82 | 2.13 |
+| N1 of either switch, highest (V) | 1.25 | 1.13 | 1.43 |
+| Gate-oxide voltage above VDD, transient (mV) | 44 | 50 | 121 |
+| Drain-source voltage above VDD, transient (mV) | 45 | 120 | 99 |
+| Boost capacitor bottom plate, lowest (mV) | -5 | -24 | -2 |
 
-The figures come from `signoff sim benches/blocks/blocks.toml switches_tran --corner NAME` on the schematics. The tracking error is the linear lag of the 2 kohm source with the sampling capacitor, about 6 ns, and it is the same in every input period, so the kickback has settled well before the sample. Each SEL code reproduces its own source within 6 uV, which shows that no other path conducts.
+The figures come from `signoff sim benches/blocks/blocks.toml switches_tran --corner NAME` on the schematics, with MS in the well on X and N1 driven in track. The tracking error is the linear lag of the 2 kohm source with the sampling capacitor, about 6 ns, and it is the same in every input period, so the kickback has settled well before the sample. Each SEL code reproduces its own source within 6 uV, which shows that no other path conducts.
 
-The held output error and the hold drift grow with the held value, about 0.19 mV per volt over 400 ns at tt. They come from the hold transition and the hold loop, not from the wells: with every bootstrap bulk on VSS the testbench gives 94 uV at tt and 0.63 mV of held error at fast_hot (run with ngspice's rshunt at 1e15 ohm, without which that operating point fails). When PH1 falls, the gate of MS drops by about 2 V into SIG while SUM floats, which pulls both nodes down by about 0.55 V before the hold switch closes, and SUM briefly sits 0.2 V below VSS. At fast_hot the isolated well makes this step slightly larger and adds 0.4 mV to the held error.
+The held output error and the hold drift grow with the held value, about 0.19 mV per volt over 400 ns at tt. They come from the hold transition and the hold loop, not from the wells: with every bootstrap bulk on VSS the testbench gives 94 uV at tt and 0.63 mV of held error at fast_hot (run with ngspice's rshunt at 1e15 ohm, without which that operating point fails). When PH1 falls, the gate of MS drops by about 2 V into SIG while SUM floats, which pulls both nodes down by about 0.55 V before the hold switch closes, and SUM briefly sits 0.2 V below VSS. With MS in the well on IN, the held error at fast_hot was 1.02 mV. With MS in the well on X it is 0.47 mV, because the drain junction on SIG no longer conducts when SIG dips.
 
-The two transient voltages above VDD at fast_hot are N1 at turn-on (see Device voltages). The testbench reads the P side only, and N1 of the N side reaches 1.62 V in the same run.
+Before N1 was driven in track it floated above VDD and reached 1.62 V on the N side at fast_hot, and the input drew 4.01 nA in hold there. The testbench now reads N1 on both sides.
 
 ## Device voltages
 
@@ -79,29 +81,39 @@ The four bootstrap devices that reach the boosted gate stand in isolated p-wells
 
 | Device | Terminals (d g s) | Bulk | Reason |
 |---|---|---|---|
-| MS | OUT G IN | IN | the gate sees the boost voltage, not VDD plus the input |
+| MS | OUT G IN | X | the gate sees the boost voltage, and both junctions stay reverse-biased while the switch is off |
 | MN3 | X G IN | X | a well on IN would forward-bias the drain on X while MN1 grounds it |
 | MN8 | P G X | X | shares the well of MN3 |
 | MN7 | G VDD N1 | N1 | the drain on G sees G - N1 |
 
-The figures below come from `signoff run signoff/halsh_switches.toml`, on the extracted netlist of the layout.
+The testbench also prints hold_input_na, the larger mean current into INP or INN over the last 200 ns of two holds (inputs swapped, and inputs at VCM), clear of the edges' displacement current. The figures below come from `signoff sim signoff/halsh_switches.toml stress --corner NAME`, on the extracted netlist of the layout.
 
-| Figure (V) | tt | slow_cold | slow_hot | fast_hot |
+| Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Any pair, max_device_v (limit 1.65) | 1.46 | 1.31 | 1.31 | 1.56 |
-| Gate to drain or source, max_vgs_v | 1.38 | 1.31 | 1.31 | 1.50 |
-| Drain to source, max_vds_v | 1.46 | 1.30 | 1.30 | 1.56 |
-| Gate to bulk, max_vgb_v | 1.38 | 1.25 | 1.24 | 1.50 |
-| Drain or source to bulk, max_vjb_v | 1.38 | 1.30 | 1.30 | 1.50 |
-| MN7 drain to source, boot_mn7_vds_v | 1.13 | 1.14 | 1.08 | 1.13 |
+| Any pair, max_device_v (limit 1.65 V) | 1.46 | 1.28 | 1.27 | 1.56 |
+| Gate to drain or source, max_vgs_v (V) | 1.37 | 1.25 | 1.23 | 1.49 |
+| Drain to source, max_vds_v (V) | 1.46 | 1.28 | 1.27 | 1.56 |
+| Gate to bulk, max_vgb_v (V) | 1.37 | 1.25 | 1.23 | 1.49 |
+| Drain or source to bulk, max_vjb_v (V) | 1.37 | 1.25 | 1.23 | 1.49 |
+| MN7 drain to source, boot_mn7_vds_v (V) | 1.16 | 1.20 | 1.14 | 1.14 |
+| Input current in hold, hold_input_na (nA) | 0.050 | 0.0003 | 0.061 | 3.33 |
 
-At tt and fast_hot the worst pair is XMN1 of the SEL = 01 decode gate, from drain to source. When SEL steps from 01 to 10 while PH1 is low, S1B and SEL0 fall together and their gate charge pulls the floating stack nodes of that NAND3 below VSS until the junction clamps them at about -0.3 V. On the schematic it reaches 1.62 V at fast_hot (`signoff sim signoff/halsh_switches.toml stress --corner fast_hot --schematic`), 31 mV inside the limit. At slow_cold and slow_hot the worst pair is MN10 of a bootstrap, whose drain N1 is lifted above VDD at turn-on (see below).
+The same testbench on the extracted layout before the two changes (MS in a well on IN, N1 floating in track) gave these figures.
 
-The gate of MS, MN3 and MN8 now sees at most the boost voltage against its bulk, 1.19 V for MS and 1.22 V for MN8 at fast_hot, and the drain of MN7 sees G - N1, 1.13 V. Before the wells were drawn, all four bulks were the substrate, and the gate-to-bulk pair of MS reached 1.93 V at tt and 2.08 V at fast_hot.
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| max_device_v before (V) | 1.457 | 1.309 | 1.306 | 1.564 |
+| max_device_v after (V) | 1.458 | 1.280 | 1.269 | 1.565 |
+| hold_input_na before (nA) | 0.158 | 0.0013 | 14.38 | 17.68 |
+| hold_input_na after (nA) | 0.050 | 0.0003 | 0.061 | 3.33 |
 
-The wells form junctions with the deep n-well on VDD, which the netlist does not hold. From the same run, the IN well stays between 0.20 and 0.95 V and the X well between -0.03 and 0.91 V, both reverse-biased. N1 floats while MN10 is off, so the N1 well follows the rising gate through the drain junction of MN7 and stays above VDD for most of the track phase. It reaches 1.47 V at fast_hot and 1.30 V at slow_cold, up to 0.22 V above VDD. In the tracking testbench, with the clock generator's edges, N1 reaches 1.62 V at fast_hot and is still 1.48 V at the end of the track phase, so MN10 of XBSN sees up to 1.62 V from drain to source there. Note that the well capacitance to the deep n-well, which the netlist does not hold, keeps N1 closer to VDD than the simulation shows.
+At every corner the worst pair is now XMN1 of the SEL = 01 decode gate, from drain to source. When SEL steps from 01 to 10 while PH1 is low, S1B and SEL0 fall together and their gate charge pulls the floating stack nodes of that NAND3 below VSS until the junction clamps them at about -0.3 V. On the schematic it reaches 1.62 V at fast_hot (`signoff sim signoff/halsh_switches.toml stress --corner fast_hot --schematic`), 31 mV inside the limit. Before N1 was driven, the worst pair at slow_cold and slow_hot was MN10 of a bootstrap, whose drain N1 was lifted above VDD at turn-on.
 
-The drain junction of MS on SIG is forward-biased whenever the input is above SIG while the switch is off. When the input steps by 0.5 V in hold, it reaches 0.58 V at fast_hot, and the input then draws 18 nA (14 nA at slow_hot, 0.2 nA at tt). The vertical parasitic NPN formed by the drain, the well and the deep n-well is not modelled.
+The gate of MS, MN3 and MN8 sees at most the boost voltage against its bulk on X, and the drain of MN7 sees G - N1, 1.14 V at fast_hot. Before the wells were drawn, all four bulks were the substrate, and the gate-to-bulk pair of MS reached 1.93 V at tt and 2.08 V at fast_hot.
+
+The wells form junctions with the deep n-well on VDD, which the netlist does not hold. The X well sits at VSS while the switch is off and at the input while it is on, so it stays reverse-biased against the deep n-well on VDD. N1 is driven to VDD by MP11 in track and to VSS by MN10 in hold, so the N1 well stays within the rails except for the short step at turn-on.
+
+While the switch is off, MN1 holds X, and so the well of MS, at VSS, and both junctions of MS stay reverse-biased whatever the input and SIG do. With the well on IN, the drain junction on SIG was forward-biased whenever the input stood above SIG in hold, by up to 0.58 V at fast_hot, and the input drew up to 17.7 nA. The vertical parasitic NPN formed by a drain, the well and the deep n-well is not modelled.
 
 The well of MP2 and MP4 (Y) also rises to about VDD plus the input against the substrate. That junction is no terminal pair of a device in the netlist, so it is not measured.
 
@@ -109,7 +121,7 @@ The well of MP2 and MP4 (Y) also rises to about VDD plus the input against the s
 
 The cell is drawn by layout/halsh_switches.tcl from the kit's generators and is built with `make layout LAYOUT_CELLS=halsh_switches`. Devices sit in six rows, from the bottom: the hold, short and test-mux NMOS, their PMOS, the bootstrap NMOS with the bottom-plate switches, MP2 and MP4 in one NWell island on Y a side, the select, decode and release NMOS, and their PMOS. Every switch of the INP and SIGP side is the mirror image of its INN and SIGN twin about the vertical axis, and the output short sits on the axis. Each boost capacitor stands beside its own bootstrap devices at the outer edge, level with them.
 
-In the bootstrap row the bottom-plate switches, MN9, MN1 and MN10 sit on the substrate near the axis, and MS, MN3 with MN8, and MN7 stand in three isolated p-wells at the outer end of each side, with the Y island above MS. Each well is a hole in one NWell ring over a deep n-well (nBuLay), and has its own p-tap strip below its devices, strapped to the well's net like a source. An n-tap along the top of the ring ties the ring and the deep n-well to VDD through the gate band. Magic writes nBuLay over every n-tap that touches the deep n-well, so this tap is kept inside it. The spacings below set the row.
+In the bootstrap row the bottom-plate switches, MN9, MN1 and MN10 sit on the substrate near the axis, and MS with MN3 and MN8, and MN7, stand in two isolated p-wells at the outer end of each side, with the Y island above MS. MP11 stands with the logic PMOS. Each well is a hole in one NWell ring over a deep n-well (nBuLay), and has its own p-tap strip below its devices, strapped to the well's net like a source. An n-tap along the top of the ring ties the ring and the deep n-well to VDD through the gate band. Magic writes nBuLay over every n-tap that touches the deep n-well, so this tap is kept inside it. The spacings below set the row.
 
 | Spacing (um) | Drawn | Rule of the kit's deck |
 |---|---|---|
@@ -125,14 +137,14 @@ Each device has its gate contacts on top. Gates are strapped up in Metal2 to one
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 88.5 x 91.6 um | the GDS written by `make layout` |
-| Area, halsh_switches.area_um2 | 8103 um2 | `signoff run signoff/halsh_switches.toml` |
+| Size | 83.3 x 92.6 um | the GDS written by `make layout` |
+| Area, halsh_switches.area_um2 | 7710 um2 | `signoff run signoff/halsh_switches.toml` |
 | DRC, kit deck | no violation | same run |
-| LVS | 88 devices and 22 ports match | same run |
-| Wiring, halsh_switches.wiring_fF | 616 fF | same run |
+| LVS | 90 devices and 22 ports match | same run |
+| Wiring, halsh_switches.wiring_fF | 643 fF | same run |
 | Wiring on SIGP, SIGN | 41 fF | extracted netlist of the same run |
 | Wiring on SUMP, SUMN | 7 fF | same netlist |
-| Wiring on the boosted gate G | 14 fF | same netlist |
+| Wiring on the boosted gate G | 13 fF | same netlist |
 
 The planted fault tests/faults/switches_no_substrate_ties.patch leaves the substrate ties out, and the same run reports it through rule LU.b of the kit's deck. The deck counts the p-taps inside the isolated wells as ties, so the fault is reported in the hold and logic rows only (31 N+ areas). The area is above what the rows need, because the band heights are set by the number of nets, and the corners beside the hold and logic rows are empty. The isolated wells widen the bootstrap row to 48 um and the cell by 17 um.
 
@@ -155,4 +167,4 @@ At turn-off, MN10 pulled N1 down faster than the boosted gate could follow, so M
 
 In the first decode check, SIG was read at the PH1A edge itself and showed 5 to 6 mV from VCM in the SEL = 01 period. That was the bottom-plate charge injection passing through the capacitor before the mux settled it, not a wrong path, and the testbench now reads SIG 0.5 ns ahead of the edge.
 
-With every bootstrap bulk on the substrate, the row device_voltage failed at every corner (1.93 V at tt, 2.08 V at fast_hot), because the gates of MS, MN3 and MN8 and the drain of MN7 rise to VDD plus the input against the substrate. These devices now stand in isolated p-wells. The first version put MN3 in the well of MS on IN. MN1 grounds X while the switch is off, so the drain of MN3 forward-biased that well by the input voltage, and the input drew 53 uA at fast_hot. MN3 now shares the well of MN8 on X, and the input draws at most 18 nA in hold.
+With every bootstrap bulk on the substrate, the row device_voltage failed at every corner (1.93 V at tt, 2.08 V at fast_hot), because the gates of MS, MN3 and MN8 and the drain of MN7 rise to VDD plus the input against the substrate. These devices now stand in isolated p-wells. The first version put MN3 in the well of MS on IN. MN1 grounds X while the switch is off, so the drain of MN3 forward-biased that well by the input voltage, and the input drew 53 uA at fast_hot. MN3 then shared the well of MN8 on X, and the input drew at most 18 nA in hold. MS has since moved into that well too, and the input draws at most 3.7 nA in hold.
