@@ -70,9 +70,9 @@ layout:
 		"$${PYTHON_EXE:-python3}" tools/resistor_layers.py build/layout/$$cell.gds || exit 1; \
 	done
 
-# extracted netlists of the drawn MOS cells with their parallel fingers merged, which the whole-circuit
+# extracted netlist of the macro with its parallel fingers merged, which the whole-circuit
 # benches simulate (three times fewer PSP instances)
-MERGED_CELLS = halsh_ota halsh_switches
+MERGED_CELLS = halsh_top
 
 extracted: $(VENV)/bin/python layout
 	for cell in $(MERGED_CELLS); do \

@@ -1,7 +1,5 @@
 * halsh droop bench: one hold lengthened to 1.5 us
 .include benches/include/options.spice
-.include spice/halsh_core.spice
-.include spice/halsh_top.spice
 .include benches/include/harness.spice
 .include benches/include/power_up.spice
 .include benches/include/reference.spice

@@ -54,7 +54,8 @@ def held_values(folder, name, header_text, trim_text, periods, vdd):
     header.write_text(header_text)
     deck = folder / f"{name}.sp"
     includes = ngspice.circuit_includes(header, os.environ["SIGNOFF_NETLIST"])
-    control = ngspice.transient_control(name, PROBES, periods + 0.05)
+    # the last held value is read 450 ns after the last CLK fall, so the run ends 10 ns after that
+    control = ngspice.transient_control(name, PROBES, periods - 0.04)
     deck.write_text(DECK.format(name=name, includes=includes, trim=trim_text, control=control))
     ngspice.run(deck, folder)
     plot = read_single(folder / f"{name}.raw")

@@ -111,7 +111,7 @@ def startup():
     ramp_end = 10e-6
 
     # bias current through the core resistor, averaged over each clock period to drop the edge kicks
-    bias = plot["v(vdd)"] - plot["v(xdut.xbias.rs)"]
+    bias = plot["v(vdd)"] - plot["v(xdut.xbias_rs)"]
     starts = np.arange(ramp_end, time[-1] - PERIOD, PERIOD)
     means = np.array([held.mean_over(time, bias, start, start + PERIOD) for start in starts])
     bias_time = settled_from(starts, np.abs(means - means[-1]) > 0.02 * abs(means[-1]), "bias current") - ramp_end

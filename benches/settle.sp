@@ -1,7 +1,5 @@
 * halsh settle bench: input alternating +-0.5 V differential
 .include benches/include/options.spice
-.include spice/halsh_core.spice
-.include spice/halsh_top.spice
 .include benches/include/harness.spice
 .include benches/include/power_up.spice
 .include benches/include/reference.spice

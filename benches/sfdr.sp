@@ -1,7 +1,5 @@
 * halsh sfdr bench: coherent 15/32 MHz sine, 32 held values
 .include benches/include/options.spice
-.include spice/halsh_core.spice
-.include spice/halsh_top.spice
 .include benches/include/harness.spice
 .include benches/include/power_up.spice
 .include benches/include/reference.spice

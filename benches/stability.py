@@ -46,7 +46,8 @@ def main():
 
     # gain-boost loops, each broken at its cascode gate
     margins = []
-    for output, (frequency, loop) in holdpoint.boost_runs(folder, voltages).items():
+    for net, (frequency, loop) in holdpoint.boost_runs(folder, voltages).items():
+        output = net.rsplit("_", 1)[-1]
         crossover, margin = phase_margin(frequency, loop)
         margins.append(margin)
         print(f"pm_boost_{output}_deg = {margin:.6g}")

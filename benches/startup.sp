@@ -1,7 +1,5 @@
 * halsh startup bench: 10 us supply ramp from 0 V
 .include benches/include/options.spice
-.include spice/halsh_core.spice
-.include spice/halsh_top.spice
 .include benches/include/harness.spice
 
 * supply and reference ramp together over 10 us
@@ -37,9 +35,9 @@ rtrim0 trim0_source trim0 1k
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(vcm) v(clk) v(xdut.xbias.rs)
+save v(vdd) v(outp) v(outn) v(vcm) v(clk) v(xdut.xbias_rs)
 tran 2n 24u uic
 rusage time tranpoints
-write startup.raw v(vdd) v(outp) v(outn) v(vcm) v(clk) v(xdut.xbias.rs)
+write startup.raw v(vdd) v(outp) v(outn) v(vcm) v(clk) v(xdut.xbias_rs)
 .endc
 .end

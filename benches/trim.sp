@@ -1,7 +1,5 @@
 * halsh trim bench: shorted input held at codes 0 1 2 4 8 16 31
 .include benches/include/options.spice
-.include spice/halsh_core.spice
-.include spice/halsh_top.spice
 .include benches/include/harness.spice
 .include benches/include/power_up.spice
 .include benches/include/reference.spice

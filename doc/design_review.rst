@@ -187,8 +187,9 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        MN7 sees at most 1.20 V from drain to source.
      - switches_stress prints the worst pair at every corner, and the row device_voltage of
        ``signoff run signoff/halsh_switches.toml`` holds it at 1.65 V or less on the extracted
-       layout: 1.565 V at fast_hot, now the SEL = 01 decode gate at every corner. The crossings
-       (doc/crossings.md) were not run again on this change.
+       layout: 1.565 V at fast_hot, now the SEL = 01 decode gate at every corner. ``make crossings``
+       runs the same testbench at the five crossings (doc/crossings.md), where the largest pair is
+       1.608 V at ff, 1.32 V and -20 °C.
    * - D2
      - Set-up on a fresh machine took more than two commands: ``make test`` ran the system Python,
        which may lack the packages in requirements.txt, and ``make signoff`` needed
@@ -223,3 +224,46 @@ part is not built yet, the case stands on the pending list (signoff/pending).
      - switches_stress prints hold_input_na at every corner, and the switches' notes give the
        figures before and after. The scan bench, which shows the junctions of the off channels,
        comes with the four channels and is not built yet.
+   * - P2
+     - Under a layout fault a bench reaches only the nets labelled in the macro's top cell. The trim
+       bench saves v(xdut.ph1a), and the model bench saves PH1A, PH1 and PH2, so a planted fault that
+       patches a drawn block would void both runs, and a crash is no catch.
+     - Breaks the faults check
+     - PH1, PH1A and PH2 are labelled on their channel tracks in halsh_top's top cell. The bias
+       core's RS is reached by its flat name xdut.xbias_rs, which signoff gives the same net on the
+       macro's extraction. trim_msb_extra_unit now patches the trim DAC's layout script as well as
+       its netlist, and both planted circuit faults rebuild with ``make extracted``.
+     - The faults check of ``signoff run signoff/halsh.toml`` in CI, on the macro's extraction.
+   * - P3
+     - The whole run took 122 CPU minutes of ngspice with 289 MOS devices, and four channels and
+       power-down bring about 430, over a 2-core CI's 120 minutes.
+     - Degrades margin (CI time)
+     - The budget is 180 CPU minutes of ngspice. The macro's extraction with its parallel fingers
+       merged holds 257 MOS devices. The hold operating point's transient, which the
+       stability, noise and model benches share, takes a 1 ns maximum step, because ngspice
+       otherwise caps the step at a fiftieth of the 5 ns that it writes: the stability bench's CPU
+       falls about 5.5 times and every printed figure stays within 0.002 dB and 0.0001°. Each offset
+       run ends 10 ns after its last read instead of 100 ns, 3 to 4 % of its time points, with every
+       printed figure unchanged. No lead-in period can go: the first settled read is at 2.95 µs at
+       slow_cold, and the snapshot at 2.75 µs is not earlier than the start-up allows.
+     - The README's CPU table from each whole run. The scan and power-down benches come with the
+       next two issues.
+   * - P4
+     - The three drawn cells in a row already spanned 322.8 x 127.2 µm, so the 0.06 mm² target
+       was out of reach.
+     - Degrades margin (area budget)
+     - A two-dimensional floorplan: the switches, the array and the OTA in a row over a routing
+       channel, the bias in a line below it with the clock generator over its left end and the trim
+       DAC beside it, rings 4.5 µm wide, and a budget of 0.065 mm² with one channel.
+     - The goal halsh_top.area_um2 of ``signoff run signoff/halsh_top.toml``: 64,943 µm². The three
+       earlier cells were not compacted.
+   * - P5
+     - A 2 % gradient across the trim groups could break the 0.8 mV step: +2 % on the 16-unit group
+       and -2 % on the others give 1.62 units from code 15 to 16, 0.84 mV at slow_hot.
+     - Degrades margin (trim step in silicon)
+     - The 31 units stand in a 3 x 11 core with every group point-symmetric about the LSB unit in the
+       centre, so every centroid lies on the centre. The script prints each group's centroid and
+       second moments, and the carry error under four quadratic gradients that move the corner unit
+       by 10 %: at most 0.065 unit, against 0.4.
+     - ``make layout`` fails if the carry error reaches 0.4 unit. The printed figures stand in the
+       trim DAC's notes.

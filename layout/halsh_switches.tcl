@@ -497,10 +497,18 @@ proc trunked {nets} {
 }
 
 # Place the trunk columns over the rows, shared nets in the middle
-set centrenets [trunked {VSS VDD PH1 PH1B PH1A PH1AB PH2 PH2B VCM VCMI REFP REFN SEL1 SEL0 S1B S0B
+# The summing-node trunks stand on either side of VSS on the axis, between VDD and VCMI, so that
+# every track crosses both or neither and no output or phase trunk runs beside them.
+set shared [trunked {PH1 PH1B PH1A PH1AB PH2 PH2B VCM REFP REFN SEL1 SEL0 S1B S0B
     ENIN ENINB ENINX ENCM ENCMB ENRP ENRPB ENRN ENRNB END1 END2}]
-set leftnets [trunked {SIGP OUTP SUMP INP bsp.g bsp.p bsp.n1 bsp.x bsp.y}]
-set rightnets [trunked {SIGN OUTN SUMN INN bsn.g bsn.p bsn.n1 bsn.x bsn.y}]
+set middle [expr {[llength $shared] / 2}]
+set centrenets [concat [lrange $shared 0 [expr {$middle - 1}]] {VDD SUMP VSS SUMN VCMI} \
+    [lrange $shared $middle end]]
+if {[lsearch $centrenets VSS] * 2 != [llength $centrenets] - 1} {
+    puts "Error: VSS is not the middle trunk"
+}
+set leftnets [trunked {SIGP OUTP INP bsp.g bsp.p bsp.n1 bsp.x bsp.y}]
+set rightnets [trunked {SIGN OUTN INN bsn.g bsn.p bsn.n1 bsn.x bsn.y}]
 
 set trunkx [dict create]
 set half [expr {([llength $centrenets] - 1) * 0.3}]

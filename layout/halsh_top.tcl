@@ -279,7 +279,9 @@ foreach x [list $vss_x [expr {$width - $vss_x}]] {
 }
 
 # Route the summing nodes from the switches to the array's lower ports, SUMP inside SUMN
-set sum_y [dict create SUMP [expr {$row_y - 3.5}] SUMN [expr {$row_y - 7.5}]]
+# The two trunks leave the switches 1.2 um apart, so their stacks stand at different heights, far
+# enough apart for the TopMetal1 spacing between their pads.
+set sum_y [dict create SUMP [expr {$row_y - 3.5}] SUMN [expr {$row_y - 8.0}]]
 set hole [expr {1.3 + 1.64}]
 foreach net {SUMP SUMN} {
     set y [dict get $sum_y $net]
@@ -294,16 +296,14 @@ foreach net {SUMP SUMN} {
 
 # Shield them from the channel below with VSS in TopMetal1, joined to the array's mesh
 # The plane covers the whole channel under the routes, because a TopMetal2 edge still reaches the
-# phase tracks several micrometres beside a narrower plane.
+# phase tracks several micrometres beside a narrower plane. It keeps the TopMetal1 spacing from the
+# pads of the two stacks.
 set low [expr {$line_top + 1.0}]
 set right [expr {[lindex [pin xcaps.SUMN] 1] + 1.5}]
-set p [dict get $sum_x SUMP]
-set n [dict get $sum_x SUMN]
-set yp [dict get $sum_y SUMP]
-set yn [dict get $sum_y SUMN]
-rect metal6 [expr {$n + $hole}] $low [expr {$p - $hole}] $row_y
-rect metal6 [expr {$p + $hole}] $low $right $row_y
-rect metal6 [expr {$p - $hole}] $low [expr {$p + $hole}] [expr {$yp - $hole}]
+set near [expr {max([dict get $sum_x SUMP], [dict get $sum_x SUMN]) + $hole}]
+set below [expr {min([dict get $sum_y SUMP], [dict get $sum_y SUMN]) - $hole}]
+rect metal6 $near $low $right $row_y
+rect metal6 [expr {min([dict get $sum_x SUMP], [dict get $sum_x SUMN]) - $hole}] $low $near $below
 
 # Lift the OTA's summing-node inputs to TopMetal2
 foreach net {INN INP} {

@@ -30,6 +30,7 @@ BENCHES = [
     ("halsh_clkgen", "clkgen_timing", ["ph1_after_clk_ns", "ph1a_lead_ns", "ph2_after_ph1_ns", "ph2_nonoverlap_ns"]),
     ("halsh_switches", "switches_ron", ["boot_p_max_ohm", "boot_spread_pct", "hold_max_ohm", "short_vcm_ohm",
                                         "mux_cm_max_ohm"]),
+    ("halsh_switches", "switches_stress", ["max_device_v", "max_vgs_v", "max_vds_v", "boot_mn7_vds_v", "hold_input_na"]),
     ("halsh_caps", "caps_ac", ["cs_p_pf", "cs_n_pf", "cout_pf"]),
     ("halsh_trimdac", "trimdac_dc", ["step_mv", "iunit_na"]),
 ]
@@ -66,9 +67,8 @@ def main():
     lines = ["# Crossings", "",
              "Each block's shortest testbench was run once at the crossings that the operating ranges allow beyond "
              "the four sign-off corners. The runs are outside CI: `make crossings` (tools/crossings.py) runs "
-             f"`signoff sim {CONFIG} BENCH --corner CROSSING` for each and writes this page. The drawn cells "
-             "(halsh_ota, halsh_switches, halsh_caps) are simulated from their extracted layouts, the others from "
-             "their schematics. Rows named x_* are the project's own block rows in that configuration, taken "
+             f"`signoff sim {CONFIG} BENCH --corner CROSSING` for each and writes this page. Every block is "
+             "simulated from its extracted layout. Rows named x_* are the project's own block rows in that configuration, taken "
              "from the plan's timing targets and budgets; signoff sim judges them.", "",
              "| Crossing | Process, supply, temperature, passives |", "|---|---|"]
     lines += [f"| {corner} | {about} |" for corner, about in CROSSINGS]

@@ -22,12 +22,12 @@ from halsh.rawfile import read_raw, read_single  # noqa: E402
 CPU = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 POINTS = re.compile(r"^Transient timepoints = ([0-9]+)", re.MULTILINE)
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
-PLACED = re.compile(r"^placed (\S+) (\S+) (\S+) (\S+) (\S+) um$", re.MULTILINE)
-OUTLINE = re.compile(r"^outline (\S+) (\S+) (\S+) (\S+) um$", re.MULTILINE)
+PLACED = re.compile(r"^placed x(\S+) at (\S+) (\S+) (\S+) (\S+)$", re.MULTILINE)
+OUTLINE = re.compile(r"^halsh_top outline (\S+) (\S+) (\S+) (\S+)$", re.MULTILINE)
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 LEAF_CELLS = ("halsh_bias", "halsh_ota", "halsh_clkgen", "halsh_switches", "halsh_caps", "halsh_trimdac")
-DRAWN_CELLS = ("halsh_ota", "halsh_switches", "halsh_caps")
+MACRO = "halsh_top"
 SCHEMATIC_NOTE = ": simulated from the SPICE netlist"
 MODEL_BENCHES = {"model"}
 LOGIC_BENCHES = {"logic": "RTL and gates in Icarus", "flow": "routed controller"}
@@ -97,11 +97,9 @@ def transistor_view(report):
     for note in report["checks"]["spec"]["notes"]:
         if SCHEMATIC_NOTE in note:
             schematic.update(name.strip() for name in note.split(SCHEMATIC_NOTE)[0].split(","))
-    unknown = schematic - set(LEAF_CELLS)
-    if unknown:
-        fail(f"the report names cells that are not leaf blocks: {', '.join(sorted(unknown))}")
-    drawn = [name for name in LEAF_CELLS if name not in schematic]
-    return drawn, sorted(schematic)
+    if schematic:
+        fail(f"the run simulated {', '.join(sorted(schematic))} from the schematic, not the drawn macro")
+    return [MACRO], []
 
 
 def rows():
@@ -169,7 +167,7 @@ def row_view(row, drawn):
         return "model"
     if bench in LOGIC_BENCHES:
         return LOGIC_BENCHES[bench]
-    return "extracted core" if drawn else "schematic"
+    return "extracted macro" if drawn else "schematic"
 
 
 def status_of(report):
@@ -232,36 +230,32 @@ def controller_table(report, table):
 
 
 def cell_areas(build):
-    """Each drawn cell's area from its own signoff run, and its size from the floorplan's log."""
-    log = build / "layout" / "halsh_core.log"
+    """Each drawn cell's area and verdict from its own signoff run, and its size from the macro's log."""
+    log = build / "layout" / f"{MACRO}.log"
     if not log.is_file():
         fail(f"no {log}: run make layout first")
     text = log.read_text()
-    placed = {name: [float(value) for value in box] for name, *box in PLACED.findall(text)}
+    placed = {f"halsh_{name}": [float(value) for value in box] for name, *box in PLACED.findall(text)}
     outline = OUTLINE.search(text)
-    if not outline or set(placed) != set(DRAWN_CELLS):
+    if not outline or set(placed) != set(LEAF_CELLS):
         fail(f"{log} lacks the outline or a placed cell")
+    x1, y1, x2, y2 = (float(value) for value in outline.groups())
+    placed[MACRO] = [x1, y1, x2, y2]
     areas = {}
-    for cell in DRAWN_CELLS:
+    for cell in (*LEAF_CELLS, MACRO):
         report = load_report(build / "signoff" / cell)
         area = report["figures"].get(f"{cell}.area_um2")
         if area is None:
             fail(f"the {cell} run has no area figure")
         x1, y1, x2, y2 = placed[cell]
         areas[cell] = (area, x2 - x1, y2 - y1, report["verdict"])
-    x1, y1, x2, y2 = (float(value) for value in outline.groups())
-    return areas, (x2 - x1, y2 - y1)
+    return areas
 
 
-def area_table(areas, outline):
+def area_table(areas):
     lines = ["| Cell | Area | Size | Its own signoff run |", "|---|---|---|---|"]
-    total = 0.0
     for cell, (area, width, height, verdict) in areas.items():
-        total += area
         lines.append(f"| {cell} | {area:.0f} µm² | {width:.1f} × {height:.1f} µm | SIGNOFF {verdict} |")
-    width, height = outline
-    lines.append(f"| three cells | {total:.0f} µm² | | |")
-    lines.append(f"| halsh_core floorplan | {width * height:.0f} µm² | {width:.1f} × {height:.1f} µm | |")
     return "\n".join(lines)
 
 
@@ -427,17 +421,17 @@ def plots(run, commit):
     noisiest = max(table["noise"], key=lambda corner: max(table["noise"][corner]))
     entries = [
         ("held.png", "Held output against input", lambda target: plot_held(plt, run, vdd["tt"], target),
-         "bench hold at tt, extracted core"),
+         "bench hold at tt, extracted macro"),
         ("spectra.png", "Spectrum of the 32-sample transistor record beside the 4096-point model record",
          lambda target: plot_spectra(plt, run, vdd["tt"], target),
-         "benches sfdr and model at tt, the transistor record from the extracted core and the model record with its noise on"),
+         "benches sfdr and model at tt, the transistor record from the extracted macro and the model record with its noise on"),
         ("settling.png", "Settling of the hold", lambda target: plot_settling(plt, run, vdd[slowest], slowest, target),
-         f"bench settle at {slowest}, the slowest corner, extracted core"),
+         f"bench settle at {slowest}, the slowest corner, extracted macro"),
         ("trim.png", "Offset against trim code", lambda target: plot_trim(plt, run, vdd["tt"], target),
-         "bench trim at tt, extracted core"),
+         "bench trim at tt, extracted macro"),
         ("noise.png", "Output noise spectral density in hold",
          lambda target: plot_noise(plt, run, f"{noisiest}_temp_85", target),
-         f"bench noise at {noisiest} and 85 °C, the noisiest corner, extracted core"),
+         f"bench noise at {noisiest} and 85 °C, the noisiest corner, extracted macro"),
     ]
     lines = []
     for name, title, draw, source in entries:
@@ -449,7 +443,7 @@ def plots(run, commit):
 
 def layout_plots():
     lines = []
-    for cell in (*DRAWN_CELLS, "halsh_core"):
+    for cell in (*LEAF_CELLS, MACRO):
         path = ROOT / "doc" / "layout" / f"{cell}.png"
         if not path.is_file():
             fail(f"no {path}: run make pictures")
@@ -519,25 +513,24 @@ def write(run, build):
         fail(f"files changed since the run: {', '.join(sorted(set(changed)))}")
     drawn, schematic = transistor_view(report)
     table = values(run)
-    areas, outline = cell_areas(build)
-    total = sum(area for area, *_ in areas.values())
+    areas = cell_areas(build)
+    blocks = sum(area for cell, (area, *_) in areas.items() if cell != MACRO)
+    macro_area, width, height, _ = areas[MACRO]
 
     run_line = (f"Every figure here comes from the whole `signoff run signoff/halsh.toml` on commit {commit}, "
                 f"which ended SIGNOFF {report['verdict']}, and this page was written from that run by "
                 f"tools/datasheet.py.")
     intro = ("Each row is the worst value at each corner, over the mismatch samples where the row has them. "
-             f"\"Extracted core\" means {', '.join(drawn)} simulated from their extracted layouts "
-             f"(capacitance only) and {', '.join(schematic)} from their schematics. \"Model\" rows come from "
-             "the real-number model, whose parameters the model bench takes from runs of the extracted core at "
-             "the same corner.")
+             "\"Extracted macro\" means the whole circuit simulated from the extraction of the drawn macro "
+             f"{MACRO}, every block and the routes between them, with capacitance only and parallel fingers "
+             "merged. \"Model\" rows come from the real-number model, whose parameters the model bench takes "
+             "from runs of the extracted macro at the same corner.")
     notes = ("The noise row is an estimate: ngspice has no periodic noise analysis, so the hold-phase noise "
              "comes from .noise to 100 MHz at the hold operating point, and the sampled kT/C is added as "
              "2kT/(β·Cs). Stretch rows are printed and gate nothing.")
-    area_text = (f"The three drawn cells take {total / 1e6:.3f} mm². The floorplan layout/halsh_core.tcl "
-                 f"places them in a row with 10 µm channels for the routes, which are not drawn, and gives "
-                 f"the core an outline of {outline[0]:.1f} × {outline[1]:.1f} µm "
-                 f"({outline[0] * outline[1] / 1e6:.3f} mm²). The bias, the clock generator and the trim DAC "
-                 f"are not drawn, so their area is not included.")
+    area_text = (f"Every block is drawn, and the six take {blocks / 1e6:.4f} mm². The macro {MACRO} places them "
+                 f"with its routing channel, summing-node routes and supply rings in an outline of "
+                 f"{width:.1f} × {height:.1f} µm ({macro_area / 1e6:.4f} mm²), against a budget of 0.065 mm².")
     fields = {
         "run_line": run_line,
         "corner_table": corner_table(),
@@ -549,7 +542,7 @@ def write(run, build):
         "controller_text": controller_text(run),
         "controller_table": controller_table(report, table),
         "area_text": area_text,
-        "area_table": area_table(areas, outline),
+        "area_table": area_table(areas),
         "plots": plots(run, commit),
         "layout_plots": layout_plots(),
     }

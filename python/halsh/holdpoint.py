@@ -1,6 +1,7 @@
 """Hold-phase operating point for small-signal benches"""
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -16,8 +17,6 @@ TIE_INDUCTANCE = "1e15"
 COMMON = """.include {header}
 .include {netlist}
 .include {root}/benches/include/options.spice
-{core}
-.include {root}/spice/halsh_top.spice
 .include {root}/benches/include/harness.spice
 .include {root}/benches/include/reference.spice
 .include {root}/benches/include/normal_mode.spice
@@ -29,6 +28,7 @@ rinp inp_source inp 2k
 rinn inn_source inn 2k
 """
 
+# tmax is given because ngspice otherwise caps the step at (stop - start)/50, 0.1 ns for the 5 ns written.
 TRANSIENT = """* halsh hold operating point
 {common}
 .include {root}/benches/include/power_up.spice
@@ -39,7 +39,7 @@ rclk clk_source clk 50
 
 .control
 set num_threads=1
-tran 1n {stop} {start} uic
+tran 1n {stop} {start} 1n uic
 rusage time tranpoints
 write {name}.raw
 .endc
@@ -47,20 +47,22 @@ write {name}.raw
 """
 
 
+# Nets of the macro's flat extraction, named as in the schematic with / written as _
+TOP = "halsh_top"
+SUMMING = ("xcore_sump", "xcore_sumn")
+DRIVES = ("outp_drive", "outn_drive")
+
+
 def cells():
-    """The project's subcircuits as signoff supplies them, with the two upper levels."""
-    texts = [pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()]
-    for level in ("halsh_core", "halsh_top"):
-        texts.append((ROOT / "spice" / f"{level}.spice").read_text())
-    return netlist.parse(*texts)
+    """The macro's subcircuits as signoff supplies them."""
+    return netlist.parse(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
 
 
-def common_text(folder, core_include=None, input_ac=0, offset=0.0):
-    """Deck head: corner, cells, bench pins and an input held offset volts a side from mid-supply."""
+def common_text(folder, macro=None, input_ac=0, offset=0.0):
+    """Deck head: corner, the macro, bench pins and an input held offset volts a side from mid-supply."""
     header = folder / "holdpoint.header.spice"
     header.write_text(ngspice.corner_header(os.environ["SIGNOFF_HEADER"]))
-    core = core_include or f".include {ROOT}/spice/halsh_core.spice"
-    return COMMON.format(header=header, netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, core=core,
+    return COMMON.format(header=header, netlist=macro or os.environ["SIGNOFF_NETLIST"], root=ROOT,
                          input_ac=input_ac, offset=f"{offset:.6g}")
 
 
@@ -113,43 +115,51 @@ def sampling_capacitance(subcircuits, corner_cap):
     if density is None:
         raise netlist.NetlistError(f"capacitor corner {corner_cap!r} not known")
     total = 0.0
-    for tokens in netlist.instances_of(subcircuits, "halsh_caps", "cap_cmim"):
+    for tokens in netlist.instances_of(subcircuits, TOP, "cap_cmim"):
         nodes, _ = netlist.element_nodes(tokens)
-        if "sump" in nodes:
+        if SUMMING[0] in nodes:
             width = netlist.size_of(tokens, "w") * 1e6
             length = netlist.size_of(tokens, "l") * 1e6
             total += density * 1.5e-15 * width * length + 40e-18 * 2 * (width + length)
     if total <= 0.0:
-        raise netlist.NetlistError("no cap_cmim unit on SUMP in halsh_caps")
+        raise netlist.NetlistError("no cap_cmim unit on SUMP in the macro")
     return total
 
 
 CLOCK_PHASES = ("ph1", "ph1b", "ph1a", "ph1ab", "ph2", "ph2b")
 
 
-def rewired_ota(subcircuits, name, rewire, extra_ports=()):
-    """halsh_ota renamed to name, each MOS device's tokens passed through rewire.
+def rewired_macro(folder, name, rewire):
+    """A copy of the macro's netlist, folder/name, with each MOS device's tokens passed through rewire.
 
     rewire returns new tokens, or None to keep the device as it is.
     """
-    cell = subcircuits["halsh_ota"]
-    lines = [f".subckt {name} " + " ".join(list(cell.ports) + list(extra_ports))]
+    source = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    cell = netlist.parse(source)[TOP]
+    lines = [f".subckt {TOP} " + " ".join(cell.ports)]
     for tokens in cell.lines:
         tokens = list(tokens)
         if tokens[0].startswith("x") and netlist.element_nodes(tokens)[1] in ("sg13_lv_nmos", "sg13_lv_pmos"):
             tokens = rewire(tokens) or tokens
         lines.append(" ".join(tokens))
-    lines.append(f".ends {name}")
-    return "\n".join(lines)
+    lines.append(f".ends {TOP}")
+    block = re.compile(rf"^\.subckt\s+{TOP}\b.*?^\.ends\b[^\n]*\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    rest, count = block.subn("", source)
+    if count != 1:
+        raise netlist.NetlistError(f"{count} definitions of {TOP} in {os.environ['SIGNOFF_NETLIST']}")
+    path = folder / name
+    path.write_text(rest + "\n" + "\n".join(lines) + "\n")
+    return path
 
 
-def broken_ota(subcircuits):
-    """halsh_ota with its output devices moved from OUTP and OUTN to OUTP_DRIVE and OUTN_DRIVE.
+def broken_macro(folder):
+    """The macro with the OTA's output devices moved from OUTP and OUTN to OUTP_DRIVE and OUTN_DRIVE.
 
     The break sits between the devices that drive each output and everything the output
-    loads (feedback network, CMFB sense, wire load), so both the hold loop and the
-    common-mode loop pass through it. An extracted device may name its drain as source,
-    so either terminal is moved.
+    loads (feedback network, CMFB sense, switches, wiring), so both the hold loop and the
+    common-mode loop pass through it. Every other MOS device on an output is a switch gated
+    by a phase, which stays. An extracted device may name its drain as source, so either
+    terminal is moved.
     """
     moved = {"outp": 0, "outn": 0}
 
@@ -162,17 +172,17 @@ def broken_ota(subcircuits):
                 return tokens[:index] + [f"{tokens[index]}_drive"] + tokens[index + 1:]
         return None
 
-    text = rewired_ota(subcircuits, "halsh_ota_break", rewire, ("outp_drive", "outn_drive"))
+    path = rewired_macro(folder, "macro_break.spice", rewire)
     if min(moved.values()) < 1:
         raise netlist.NetlistError(f"no output device found to break at: {moved}")
-    return text
+    return path
 
 
-BOOST_OUTPUTS = ("gbp", "gbn")
+BOOST_OUTPUTS = ("xcore_xota_gbp", "xcore_xota_gbn")
 
 
-def boost_broken_ota(subcircuits):
-    """halsh_ota with each cascode's gate moved from the boost output GBx to GBx_GATE."""
+def boost_broken_macro(folder):
+    """The macro with each cascode's gate moved from the boost output GBx to GBx_GATE."""
     moved = dict.fromkeys(BOOST_OUTPUTS, 0)
 
     def rewire(tokens):
@@ -182,28 +192,15 @@ def boost_broken_ota(subcircuits):
             return tokens[:2] + [f"{gate}_gate"] + tokens[3:]
         return None
 
-    text = rewired_ota(subcircuits, "halsh_ota_boost", rewire)
+    path = rewired_macro(folder, "macro_boost.spice", rewire)
     if min(moved.values()) < 1:
         raise netlist.NetlistError(f"no cascode gate found on the boost outputs: {moved}")
-    return text
-
-
-def broken_core(subcircuits, ota="halsh_ota_break", extra_nets=("outp_drive", "outn_drive")):
-    """halsh_core calling a rewired OTA; its extra nets stay internal to the core."""
-    cell = subcircuits["halsh_core"]
-    lines = [".subckt halsh_core " + " ".join(cell.ports)]
-    for tokens in cell.lines:
-        tokens = list(tokens)
-        if tokens[0].startswith("x") and netlist.element_nodes(tokens)[1] == "halsh_ota":
-            tokens = tokens[:-1] + list(extra_nets) + [ota]
-        lines.append(" ".join(tokens))
-    lines.append(".ends halsh_core")
-    return "\n".join(lines)
+    return path
 
 
 PROBES = """* loop probes: series source from the drive side to the output, current into the output
-vprobep xdut.xcore.outp_drive outp dc 0 ac {vp} {vp_phase}
-vproben xdut.xcore.outn_drive outn dc 0 ac {vn} {vn_phase}
+vprobep xdut.outp_drive outp dc 0 ac {vp} {vp_phase}
+vproben xdut.outn_drive outn dc 0 ac {vn} {vn_phase}
 iprobep 0 outp dc 0 ac {ip} {ip_phase}
 iproben 0 outn dc 0 ac {in_} {in_phase}
 """
@@ -222,8 +219,8 @@ write {name}.raw {saved}
 .end
 """
 
-LOOP_SAVED = ("v(xdut.xcore.outp_drive) v(xdut.xcore.outn_drive) v(outp) v(outn) v(xdut.xcore.sump) "
-              "v(xdut.xcore.sumn) i(vprobep) i(vproben)")
+LOOP_SAVED = ("v(xdut.outp_drive) v(xdut.outn_drive) v(outp) v(outn) v(xdut.xcore_sump) "
+              "v(xdut.xcore_sumn) i(vprobep) i(vproben)")
 
 
 def injection_run(folder, name, title, injection, common, tie_text, probes, saved, points, start, stop):
@@ -242,13 +239,10 @@ def loop_runs(folder, voltages, points=20, start=10, stop=1e9, modes=("different
 
     offset must be the input offset that the operating point was taken with.
     """
-    subcircuits = cells()
-    break_file = folder / "core_break.spice"
-    break_file.write_text(broken_ota(subcircuits) + "\n" + broken_core(subcircuits) + "\n")
-    broken = netlist.parse(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), break_file.read_text(),
-                           (ROOT / "spice" / "halsh_top.spice").read_text())
-    common = common_text(folder, core_include=f".include {break_file}", offset=offset)
-    tie_text = ties(voltages, broken, skip=("xdut.xcore.outp_drive", "xdut.xcore.outn_drive"))
+    break_file = broken_macro(folder)
+    broken = netlist.parse(break_file.read_text())
+    common = common_text(folder, macro=break_file, offset=offset)
+    tie_text = ties(voltages, broken, skip=tuple(f"xdut.{net}" for net in DRIVES))
 
     results = {}
     for mode in modes:
@@ -266,14 +260,14 @@ def loop_runs(folder, voltages, points=20, start=10, stop=1e9, modes=("different
             def combine(p_name, n_name):
                 return plot[p_name] + weight * plot[n_name]
 
-            drive = combine("v(xdut.xcore.outp_drive)", "v(xdut.xcore.outn_drive)")
+            drive = combine("v(xdut.outp_drive)", "v(xdut.outn_drive)")
             load = combine("v(outp)", "v(outn)")
             through = combine("i(vprobep)", "i(vproben)")
             if injection == "voltage":
                 ratios["voltage"] = -drive / load
                 ratios["frequency"] = np.real(plot["frequency"])
                 if mode == "differential":
-                    results["beta"] = combine("v(xdut.xcore.sump)", "v(xdut.xcore.sumn)") / load
+                    results["beta"] = combine("v(xdut.xcore_sump)", "v(xdut.xcore_sumn)") / load
             else:
                 # the two injected currents add to 2 in either mode
                 ratios["current"] = -through / (through + 2.0)
@@ -289,14 +283,10 @@ iboost 0 {gate} dc 0 ac {i}
 
 def boost_runs(folder, voltages, points=20, start=10, stop=1e9):
     """Loop gain of each gain-boost loop, broken at its cascode gate, at the hold operating point."""
-    subcircuits = cells()
-    break_file = folder / "core_boost_break.spice"
-    break_file.write_text(boost_broken_ota(subcircuits) + "\n"
-                          + broken_core(subcircuits, "halsh_ota_boost", ()) + "\n")
-    broken = netlist.parse(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), break_file.read_text(),
-                           (ROOT / "spice" / "halsh_top.spice").read_text())
-    common = common_text(folder, core_include=f".include {break_file}")
-    prefix = "xdut.xcore.xota"
+    break_file = boost_broken_macro(folder)
+    broken = netlist.parse(break_file.read_text())
+    common = common_text(folder, macro=break_file)
+    prefix = "xdut"
     gates = [f"{prefix}.{output}_gate" for output in BOOST_OUTPUTS]
     tie_text = ties(voltages, broken, skip=gates)
 

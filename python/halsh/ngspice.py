@@ -45,13 +45,12 @@ def corner_header(header, temp=None, vdd=None):
     return text
 
 
-BENCH_PARTS = ("benches/include/options.spice", "spice/halsh_core.spice", "spice/halsh_top.spice",
-               "benches/include/harness.spice", "benches/include/power_up.spice",
+BENCH_PARTS = ("benches/include/options.spice", "benches/include/harness.spice", "benches/include/power_up.spice",
                "benches/include/reference.spice", "benches/include/clock.spice")
 
 
 def circuit_includes(header, netlist):
-    """The .include lines of a whole-circuit deck: signoff's header and netlist, then the levels and bench parts."""
+    """The .include lines of a whole-circuit deck: signoff's header and the macro's netlist, then the bench parts."""
     lines = [f".include {header}", f".include {netlist}"]
     lines += [f".include {project_root() / part}" for part in BENCH_PARTS]
     return "\n".join(lines)

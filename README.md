@@ -43,8 +43,8 @@ curves, written from the last whole sign-off run.
 | halsh_model | model/halsh_model.sv | real-number model of the whole track-and-hold, for Icarus |
 
 halsh_core (switches, caps and OTA) and halsh_top (everything) are the two levels above the blocks.
-The OTA, the switches and the capacitor array are drawn (see Layout); the bias, the clock generator and
-the trim DAC stay schematics.
+Every block is drawn, and halsh_top is one drawn macro with its own routes, rings and LEF abstract
+(see Layout).
 
 ## Pins of halsh_top
 
@@ -103,35 +103,32 @@ doc/crossings.md, and `make pictures` draws doc/layout/CELL.png from the GDS of 
 
 ## Layout
 
-Three cells are drawn by short Magic Tcl scripts in layout/, which call the kit's device generators
-with each device's sizes, place the devices by coordinates and paint their own wires. `make layout`
-writes build/layout/CELL.mag and CELL.gds. Each cell has a configuration of kind analog,
-signoff/CELL.toml, with the kit's DRC, LVS against the schematic, and rows on that block alone at the
-four corners on its extracted netlist.
+Every block is drawn by a short Magic Tcl script in layout/, which calls the kit's device generators
+with each device's sizes, places the devices by coordinates and paints its own wires. layout/halsh_top.tcl
+places the six blocks, reads their port positions from their .mag files and paints the routes between
+them, the supply rings and the pins. `make layout` writes build/layout/CELL.mag, CELL.gds and, for the
+macro, CELL.lef (Magic's `lef write -hide`), and tools/resistor_layers.py adds the EXTBlock and nSD
+layers of the bias's resistors to the GDS, which Magic leaves out. Each cell has a configuration of kind
+analog, signoff/CELL.toml, with the kit's DRC, LVS against the schematic, and rows on that cell alone at
+the four corners on its extracted netlist.
 
-| Cell | Area | Matching | Rows of its own configuration | Picture |
-|---|---|---|---|---|
-| halsh_ota | 8114 µm² (63.8 × 127.2 µm) | input pair ABBAABBA with dummies, sinks and loads interdigitated in pairs, boost amplifiers and CMFB mirrored | DC gain at both swing edges at least 60 dB, hold loop phase margin at least 55° (ota_ac) | [halsh_ota](doc/layout/halsh_ota.png) |
-| halsh_switches | 8103 µm² (88.5 × 91.6 µm) | P and N sides mirrored, each boost capacitor beside its switch, bootstrap devices in isolated p-wells | every terminal pair of every device at most 1.65 V (switches_stress) | [halsh_switches](doc/layout/halsh_switches.png) |
-| halsh_caps | 19053 µm² (150.5 × 126.6 µm) | 4 × 4 ABBA/BAAB array in a ring of 20 dummies, SUMP and SUMN point-symmetric over a VSS shield, output halves turned round | SUMP against SUMN at most 0.5 %, Cs at most 0.1 % (caps_ac) | [halsh_caps](doc/layout/halsh_caps.png) |
+LAYOUT_TABLE
 
-The three cells take 0.035 mm² together, against the plan's 0.03 mm². The areas are the CELL.area_um2
-figures of the same CI run as the results below. layout/halsh_core.tcl places the three cells in a row
-with 10 µm channels between them ([picture](doc/layout/halsh_core.png)), which gives the core an
-outline of 322.8 × 127.2 µm (0.041 mm²). The routes in those channels are not drawn yet.
+MACRO_TEXT
 
-The whole-circuit benches simulate the three cells from their extracted netlists with capacitance
-only. `make extracted` takes Magic's netlist from `signoff extract` and merges the parallel fingers of
-each MOS device into one device of ng fingers (python/halsh/fingers.py), because Magic writes each
-finger as a device of its own and the PSP model's cost grows with the instance count. The merged
-netlists go in build/merged and are named in signoff/halsh.toml as `extracted`. The routes between the
-three cells are not drawn, so halsh_core carries an estimated 20 fF on each of SIGP, SIGN, SUMP, SUMN,
-OUTP and OUTN.
+The whole circuit is simulated from the macro's extraction with capacitance only. `make extracted`
+takes Magic's netlist of halsh_top from `signoff extract` and merges the parallel fingers of each MOS
+device into one device of ng fingers (python/halsh/fingers.py), because Magic writes each finger as a
+device of its own and the PSP model's cost grows with the instance count. The merged netlist goes in
+build/merged and is named in signoff/halsh.toml as `extracted`. Inner nets of the flat extraction keep
+the schematic's names with / written as _, for example xdut.xcore_sump and xdut.xbias_rs, and PH1,
+PH1A and PH2 are labelled in the macro's top cell.
 
-The bootstrapped switch's main device, MN3, MN8 and MN7 sit in isolated p-wells over the deep n-well,
-each well on the device's own low-side node. The boosted gate then stays within about VDD of every
-other terminal of its device, which holds every terminal pair in halsh_switches to 1.65 V (the SG13G2
-Process Specification, section 2.1), and the main device's body effect is gone.
+The bootstrapped switch's main device, MN3 and MN8 share an isolated p-well on the boost capacitor's
+bottom plate X, and MN7 stands in a well on N1, which an inverter drives in track. The boosted gate then
+stays within about VDD of every other terminal of its device, which holds every terminal pair in
+halsh_switches to 1.65 V (the SG13G2 Process Specification, section 2.1), and both junctions of the main
+device stay reverse-biased while it is off.
 
 ## Results
 
@@ -143,13 +140,12 @@ PASS: every row met, and all three planted faults of the whole circuit caught. T
 `tools/datasheet.py --tables` writes the tables here from the run's report and logs.
 
 Each row is judged at the four corners of the table, the offset rows over 10 fixed-seed mismatch samples
-at each of them and testmode_tt over 2 at tt. Each value is the worst at its corner. "Extracted core"
-means that the OTA, the switches and the capacitor array are simulated from their extracted layouts
-(capacitance only, fingers merged), and the bias, the clock generator and the trim DAC, which are not
-drawn, from their schematics. signoff's own text of a row says "on the schematic" for every row of this
-configuration, so the View column is taken from the cells that the run's notes give as schematic.
-Model rows come from the real-number model, whose parameters the model bench takes from runs of the
-extracted core at tt.
+at each of them and testmode_tt over 2 at tt. Each value is the worst at its corner. "Extracted macro"
+means that the whole circuit is simulated from the extraction of the drawn macro halsh_top, every block
+and the routes between them (capacitance only, fingers merged). signoff's own text of a row says "on the
+schematic" for every row of this configuration, so the View column is taken from the run's notes, which
+name no cell as simulated from its schematic. Model rows come from the real-number model, whose
+parameters the model bench takes from runs of the extracted macro at tt.
 
 | Corner | Process | VDD | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -222,11 +218,12 @@ adjacent steps, so that one group that is too strong shows at its carry.
 
 ### Switch on-resistance at slow_cold
 
-From `make switches` (the switches_ron testbench on the schematic at ss, -20 °C, 1.08 V) at commit 5a496da.
+From `make switches` (the switches_ron testbench on the schematic at ss, -20 °C, 1.08 V), run on the
+netlist with the main device's well on X.
 
 | Switch | Signal range | Worst on-resistance | Budget |
 |---|---|---|---|
-| Bootstrapped input (INP, INN) | 0.22 to 0.86 V | 104 Ω (spread 1.1 %) | 300 Ω |
+| Bootstrapped input (INP, INN) | 0.22 to 0.86 V | 102 Ω (spread 1.2 %) | 300 Ω |
 | Hold switch, NMOS 10/0.5 with PMOS 20/0.3 | 0.29 to 0.79 V | 683 Ω | 2 kΩ |
 | Output short, NMOS 4/0.5 with PMOS 8/0.3 | VCM | 2.36 kΩ | 5 kΩ |
 | Test multiplexer, NMOS 3/0.5 with PMOS 6/0.3 | VCM ± 0.2 V | 3.99 kΩ | 10 kΩ |
@@ -272,21 +269,18 @@ LU.b on it.
 ## Open items
 
 Everything that is not met or not built stands in signoff/pending with its reason, and CI prints it.
-The list is empty: every row of the specification has a bench and is met.
+Every row of the specification has a bench and is met. PENDING_TEXT
 
-Four planted faults are in, each a patch that signoff applies to a copy. trim_msb_extra_unit gives the
-16-unit trim group a 17th unit, and trim_step must fail. boost_plate_on_vss puts each boost capacitor's
-bottom plate on VSS in the switches' schematic and layout script, and model_agreement must fail on the
-rebuilt extracted core. ctrl_sel_on_falling_edge clocks SEL on the falling CLK edge, and logic_bench must
-fail. switches_no_substrate_ties, in the switches' own configuration, leaves out the substrate ties, and
-signoff's drc must report LU.b.
+Five planted faults are in, each a patch that signoff applies to a copy. trim_msb_extra_unit gives the
+16-unit trim group a 17th unit in the trim DAC's netlist and layout script, and trim_step must fail on
+the rebuilt macro. boost_plate_on_vss puts each boost capacitor's bottom plate on VSS in the switches'
+netlist and layout script, and model_agreement must fail on the rebuilt macro. ctrl_sel_on_falling_edge
+clocks SEL on the falling CLK edge, and logic_bench must fail. switches_no_substrate_ties, in the
+switches' own configuration, leaves out the substrate ties, and signoff's drc must report LU.b.
 
-Known limits of what is built: the routes between the three drawn cells are not drawn, so halsh_core
-carries an estimated 20 fF on SIGP, SIGN, SUMP, SUMN, OUTP and OUTN. The bias, the clock generator and
-the trim DAC are simulated from their schematics. The whole run takes more CPU than the plan's 90
-minutes (see the CPU table), while CI stays within 30 minutes of wall time on 8 cores. The design notes
-in doc/notes keep each design failure met so far with its cause and fix, doc/design_review.rst keeps the
-reviews, and doc/crossings.md the runs beyond the four corners.
+The design notes in doc/notes keep each design failure met so far with its cause and fix, and the
+failures met while drawing each cell, doc/design_review.rst keeps the reviews, and doc/crossings.md the
+runs beyond the four corners, which were made on the blocks before the macro was drawn.
 
 ## Repository
 
@@ -296,11 +290,11 @@ reviews, and doc/crossings.md the runs beyond the four corners.
 | rtl | the test controller halsh_ctrl |
 | model | the real-number model halsh_model and its sine testbench |
 | flow | the stock OpenROAD flow's settings and constraints for halsh_ctrl, and its timing script |
-| layout | the Magic scripts of the three drawn cells and of the core floorplan |
+| layout | the Magic scripts of the six drawn blocks and of the macro halsh_top |
 | benches | whole-circuit testbenches (decks and Python command benches), with shared includes; benches/logic holds the controller's Icarus testbenches and benches/testmode the controller's wrapper for d_cosim |
 | benches/blocks | block testbenches, their configuration (`make blocks CORNER=tt`) and the crossings configuration |
 | python/halsh | measurement code (coherent FFT and SFDR, worst-case picks, trim procedure, kT/C and noise contributors, loop gain, raw-file reader, the model's fits, the test mode's groups) and the finger merge of extracted netlists |
 | tests | pytest tests of the measurement code; tests/cases holds the generator of their raw-file inputs and tests/faults the planted faults |
-| signoff | the locked limits, the whole-circuit configuration, the drawn cells' configurations and the pending list |
-| tools | datasheet.py with its template (doc/datasheet.md, doc/plots and the tables of this page), crossings.py (doc/crossings.md), layout_png.py (doc/layout) |
+| signoff | the locked limits, the whole-circuit configuration, the configurations of the six drawn blocks and of the macro, and the pending list |
+| tools | datasheet.py with its template (doc/datasheet.md, doc/plots and the tables of this page), crossings.py (doc/crossings.md), layout_png.py (doc/layout), resistor_layers.py (the bias's resistor layers in the GDS), signoff_all.sh (every configuration, run by `make signoff`) |
 | doc | the datasheet, design notes, the design review, the crossings, the layout pictures and the datasheet's plots |

@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest testbench was run once at the crossings that the operating ranges allow beyond the four sign-off corners. The runs are outside CI: `make crossings` (tools/crossings.py) runs `signoff sim benches/blocks/crossings.toml BENCH --corner CROSSING` for each and writes this page. The drawn cells (halsh_ota, halsh_switches, halsh_caps) are simulated from their extracted layouts, the others from their schematics. Rows named x_* are the project's own block rows in that configuration, taken from the plan's timing targets and budgets; signoff sim judges them.
+Each block's shortest testbench was run once at the crossings that the operating ranges allow beyond the four sign-off corners. The runs are outside CI: `make crossings` (tools/crossings.py) runs `signoff sim benches/blocks/crossings.toml BENCH --corner CROSSING` for each and writes this page. Every block is simulated from its extracted layout. Rows named x_* are the project's own block rows in that configuration, taken from the plan's timing targets and budgets; signoff sim judges them.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -14,11 +14,11 @@ Each block's shortest testbench was run once at the crossings that the operating
 
 | Crossing | time_us | sink_settle_us | unit_settle_us | idd_end_ua |
 |---|---|---|---|---|
-| fast_hot_low | 0.49 | 0.49 | 0.49 | 47.342 |
-| slow_bcs_cold | 0.55 | 0.55 | 0.41 | 39.526 |
-| slow_bcs_hot | 0.51 | 0.51 | 0.45 | 48.83 |
-| fast_wcs_cold | 0.23 | 0.21 | 0.23 | 32.99 |
-| fast_wcs_hot | 0.63 | 0.63 | 0.63 | 37.377 |
+| fast_hot_low | 0.51 | 0.51 | 0.51 | 47.242 |
+| slow_bcs_cold | 0.55 | 0.55 | 0.43 | 39.408 |
+| slow_bcs_hot | 0.53 | 0.53 | 0.47 | 48.729 |
+| fast_wcs_cold | 0.43 | 0.43 | 0.25 | 32.957 |
+| fast_wcs_hot | 0.67 | 0.65 | 0.67 | 37.375 |
 
 Command: `signoff sim benches/blocks/crossings.toml bias_startup --corner CROSSING`.
 
@@ -26,11 +26,11 @@ Command: `signoff sim benches/blocks/crossings.toml bias_startup --corner CROSSI
 
 | Crossing | gain_db | gain_hi_db | gain_lo_db | pm_hold_deg | pm_cm_deg | gm1_us |
 |---|---|---|---|---|---|---|
-| fast_hot_low | 68.537 | 62.789 | 62.791 | 86.013 | 87.535 | 391.05 |
-| slow_bcs_cold | 72.038 | 68.845 | 68.849 | 86.417 | 82.278 | 501.39 |
-| slow_bcs_hot | 69.278 | 61.727 | 61.732 | 86.443 | 85.227 | 384.09 |
-| fast_wcs_cold | 73.608 | 72.084 | 72.085 | 85.834 | 85.739 | 516.45 |
-| fast_wcs_hot | 70.776 | 69.25 | 69.251 | 86.009 | 86.027 | 396.46 |
+| fast_hot_low | 68.537 | 62.789 | 62.791 | 86.007 | 87.693 | 391.05 |
+| slow_bcs_cold | 72.038 | 68.845 | 68.849 | 86.419 | 82.335 | 501.39 |
+| slow_bcs_hot | 69.278 | 61.727 | 61.732 | 86.441 | 85.341 | 384.09 |
+| fast_wcs_cold | 73.608 | 72.084 | 72.085 | 85.826 | 85.899 | 516.45 |
+| fast_wcs_hot | 70.776 | 69.25 | 69.251 | 86.001 | 86.191 | 396.46 |
 
 Command: `signoff sim benches/blocks/crossings.toml ota_ac --corner CROSSING`.
 
@@ -38,11 +38,11 @@ Command: `signoff sim benches/blocks/crossings.toml ota_ac --corner CROSSING`.
 
 | Crossing | ph1_after_clk_ns | ph1a_lead_ns | ph2_after_ph1_ns | ph2_nonoverlap_ns |
 |---|---|---|---|---|
-| fast_hot_low | 2.0772 | 1.3831 | 0.9951 | 0.6999 |
-| slow_bcs_cold | 2.2408 | 1.3309 | 1.1682 | 0.8905 |
-| slow_bcs_hot | 2.5746 | 1.6709 | 1.4126 | 1.0827 |
-| fast_wcs_cold | 1.2896 | 0.8732 | 0.6749 | 0.5012 |
-| fast_wcs_hot | 1.6318 | 1.1156 | 0.7602 | 0.5629 |
+| fast_hot_low | 2.4666 | 1.6011 | 1.2559 | 0.9457 |
+| slow_bcs_cold | 2.8189 | 1.6264 | 1.4463 | 1.0837 |
+| slow_bcs_hot | 3.2637 | 1.9829 | 1.77 | 1.3251 |
+| fast_wcs_cold | 1.6085 | 1.0193 | 0.8026 | 0.5622 |
+| fast_wcs_hot | 1.9249 | 1.217 | 1.0333 | 0.7972 |
 
 Command: `signoff sim benches/blocks/crossings.toml clkgen_timing --corner CROSSING`.
 
@@ -50,13 +50,25 @@ Command: `signoff sim benches/blocks/crossings.toml clkgen_timing --corner CROSS
 
 | Crossing | boot_p_max_ohm | boot_spread_pct | hold_max_ohm | short_vcm_ohm | mux_cm_max_ohm |
 |---|---|---|---|---|---|
-| fast_hot_low | 127.19 | 4.8086 | 235.73 | 1169.5 | 1584 |
-| slow_bcs_cold | 136.99 | 6.4062 | 624.27 | 2645.4 | 4285.8 |
-| slow_bcs_hot | 150.75 | 5.2447 | 461.68 | 2228.7 | 3142.2 |
-| fast_wcs_cold | 77.134 | 2.1111 | 140.14 | 622.05 | 942.96 |
-| fast_wcs_hot | 93.808 | 2.4876 | 155.41 | 775.42 | 1042.6 |
+| fast_hot_low | 118.92 | 5.5188 | 235.73 | 1169.5 | 1584 |
+| slow_bcs_cold | 119.13 | 5.5023 | 624.27 | 2645.4 | 4285.8 |
+| slow_bcs_hot | 134.94 | 4.6078 | 461.68 | 2228.7 | 3142.2 |
+| fast_wcs_cold | 73.546 | 1.9127 | 140.14 | 622.05 | 942.96 |
+| fast_wcs_hot | 90.9 | 2.9992 | 155.41 | 775.42 | 1042.6 |
 
 Command: `signoff sim benches/blocks/crossings.toml switches_ron --corner CROSSING`.
+
+## halsh_switches (switches_stress)
+
+| Crossing | max_device_v | max_vgs_v | max_vds_v | boot_mn7_vds_v | hold_input_na |
+|---|---|---|---|---|---|
+| fast_hot_low | 1.2863 | 1.2075 | 1.2863 | 1.002 | 3.0198 |
+| slow_bcs_cold | 1.2671 | 1.237 | 1.2671 | 1.1905 | 0.00030882 |
+| slow_bcs_hot | 1.2557 | 1.2211 | 1.2557 | 1.1225 | 0.060683 |
+| fast_wcs_cold | 1.6084 | 1.4747 | 1.6084 | 1.2226 | 0.037263 |
+| fast_wcs_hot | 1.5567 | 1.4611 | 1.5567 | 1.1516 | 3.3298 |
+
+Command: `signoff sim benches/blocks/crossings.toml switches_stress --corner CROSSING`.
 
 ## halsh_caps (caps_ac)
 
@@ -74,11 +86,11 @@ Command: `signoff sim benches/blocks/crossings.toml caps_ac --corner CROSSING`.
 
 | Crossing | step_mv | iunit_na |
 |---|---|---|
-| fast_hot_low | 0.4993 | 100.45 |
-| slow_bcs_cold | 0.53159 | 106.78 |
-| slow_bcs_hot | 0.57649 | 113.73 |
-| fast_wcs_cold | 0.4289 | 81.959 |
-| fast_wcs_hot | 0.46754 | 79.49 |
+| fast_hot_low | 0.49916 | 100.41 |
+| slow_bcs_cold | 0.53116 | 106.6 |
+| slow_bcs_hot | 0.57631 | 113.68 |
+| fast_wcs_cold | 0.42895 | 81.959 |
+| fast_wcs_hot | 0.46774 | 79.598 |
 
 Command: `signoff sim benches/blocks/crossings.toml trimdac_dc --corner CROSSING`.
 

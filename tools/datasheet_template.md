@@ -96,7 +96,7 @@ model/halsh_model.sv is a real-number model for Icarus. At each PH1A fall it hol
 G·v_in(t − t_a) + V_os + (code − 15.5)·s + a2·v_in² + a3·v_in³, then slews and settles toward that value
 in hold, and can add seeded kT/C noise of variance 2kT/(β·Cs). It also counts every SEL change between
 100 ns before a CLK fall and the PH1 fall. The model bench takes each parameter from runs of the
-extracted core at tt and compares the model with the transistors on the sfdr bench's stimulus:
+extracted macro at tt and compares the model with the transistors on the sfdr bench's stimulus:
 
 $model_table
 
@@ -138,6 +138,6 @@ $area_table
 
 $plots
 
-The layouts of the drawn cells and of the floorplan:
+The layouts of the drawn blocks and of the macro:
 
 $layout_plots

@@ -124,6 +124,8 @@ Mismatch was not simulated, and the other OTA testbenches (ota_fold, ota_start, 
 
 ### Design failures met while drawing
 
+- For the macro every port needs to be reached at an edge. Each port now has a Metal4 spine to the cell's lower edge, and INP and INN to the upper edge, where the summing-node routes arrive. The ports with one track only got a spine of their own, at slots clear of the bottom capacitors' stacks that a spine to the lower edge passes.
+
 - With gate contacts on top only, the generator put the guard ring 0.25 um from the gate on the other side, and the KLayout deck reported pSD.i and pSD.j at every finger. The ring is now moved out by 0.1 um (set_y_to_guard 0.32).
 - The dummies of sink row A first had their gates on VSS, and LVS kept them as two extra NMOS on FOLDP and FOLDN. LVS drops a dummy only when every terminal is on one net, so their gates are now tied to the drain they are shorted to.
 - At a track pitch of 0.6 um a VSS stub from sink row B ended 0.2 um from a PH1 stub of the switch row below (M2.b). Stubs now end at the track's edge, and the script reports any two stubs of different nets that come closer than 0.21 um, which fails `make layout`.

@@ -161,6 +161,8 @@ The on-resistance and tracking testbenches (switches_ron.sp, switches_tran.sp) w
 
 ## Problems met
 
+For the macro every port got a Metal4 trunk to the cell's lower edge, where the level above reaches it. The first version sent the summing-node trunks to the upper edge instead. They then passed the select decode, whose nets lie on one side only, and PH1 coupled 365 aF to SUMP and nothing to SUMN, PH1A and PH1AB 43 and 55 aF more to SUMP. The summing-node trunks then left downwards, beside the OUTP and OUTN trunks, and the 1.65 fF between each summing node and its output added to the feedback capacitor. The macro's gain error rose from 0.02 % to 0.12 % and the model bench read 0.55 mV against the transistors. The summing-node trunks now stand in the middle of the centre group, on either side of VSS and between VDD and VCMI, so every track crosses both or neither, and the two summing-node tracks in the bootstrap band span the same width on both sides of the axis. Each summing node now sees 0.07 fF of its output, and the largest difference of any phase between SUMP and SUMN is 14 aF (PH1A).
+
 The first bootstrap drove the boost capacitor's bottom plate to -0.3 V at turn-on. X floats between the release of MN1 and the turn-on of MN3, and charging the switch gate from the capacitor pulls both plates down. MP5 and MN9 then saw 1.56 V at 1.2 V. MN1 is now driven by ENINX, which keeps X grounded until the gate has risen, and the excess is below 0.1 V.
 
 At turn-off, MN10 pulled N1 down faster than the boosted gate could follow, so MN7 saw 1.53 V from drain to source at tt. A wide MN7 (4 um) over a narrow MN10 (0.5 um) brought this to 1.32 V at tt and 1.30 V at slow_cold. The residual is set by the input level plus a threshold while the gate is still boosted, and only a different discharge path for the gate would remove it.

@@ -4,7 +4,7 @@ halsh_top is the drawn macro: the six blocks, the routes between them, a VSS rin
 
 ## Floorplan
 
-The switches, the capacitor array and the OTA stand in one row, each bottom on the routing channel. Below the channel, the clock generator, the bias and the trim DAC stand in a second line with their tops aligned. The clock generator sits under the switches, which take its phases, and the trim DAC sits under the OTA, which takes its folding currents. The bias spans the middle of the line. The order from left to right is therefore the same as in the plan's floorplan, folded into two lines because the bias is 215 um wide.
+The switches, the capacitor array and the OTA stand in one row, each bottom on the routing channel. Below the channel, the bias spans most of a second line, the clock generator stands over the bias's left end under the switches, which take its phases, and the trim DAC stands beside the bias under the OTA, which takes its folding currents. The order from left to right is therefore the same as in the plan's floorplan, folded into two lines because the bias is 215 um wide. The clock generator covers the bias's supply ports at its left end, and the bias is supplied through those at its right end.
 
 The switches and the OTA are placed mirrored left to right. The summing-node routes then never cross: on the lower side SUMP runs inside SUMN from the switches to the array, and on the upper side SUMN runs inside SUMP from the array to the OTA.
 
@@ -35,23 +35,25 @@ The figures come from `signoff run signoff/halsh_top.toml` in the whole CI run t
 
 | Figure | Value |
 |---|---|
-| Outline | 328.2 x 227.4 um |
-| Area, halsh_top.area_um2 | 74,675 um2, over the 65,000 um2 budget (see below) |
+| Outline | 313.1 x 207.4 um |
+| Area, halsh_top.area_um2 | 64,943 um2, within the 65,000 um2 budget |
 | DRC, kit deck | no violation |
 | LVS | every block and route matches the schematic |
 | LEF | CLASS BLOCK, every pin on its own net's metal, the rest under OBS |
-| Wiring, halsh_top.wiring_fF | 4,278 fF |
-| sum_coupling_af (limit 50 aF) | 23.9 aF, from PH1AB |
+| Wiring, halsh_top.wiring_fF | 4,293 fF |
+| sum_coupling_af (limit 50 aF) | 16.4 aF, from PH1A |
 
 sum_coupling_af is the largest difference between any phase net's extracted coupling to SUMP and to SUMN, read by benches/blocks/sum_coupling.py from the extracted netlist. Nearly all of it lies inside the switches, where the bottom-plate switches' gate tracks for PH1A and PH1AB pass the summing-node tracks.
 
-The area is 15 % over the budget. The row is set by the three cells drawn first, the line by the bias, which is wider than the row leaves room for beside the clock generator and the trim DAC, and the rings take 7.5 um on every side. Compacting the capacitor array, the switches and the bias is the way to win the area back, and the goal stands on the pending list until then.
+The area meets the budget with 57 um2 to spare. The row is set by the three cells drawn first, which were not compacted. The rings are 4.5 um wide, and the channel holds 25 tracks at 0.6 um pitch and two power tracks.
 
-The whole circuit is still signed off on the leaf cells in signoff/halsh.toml, with the OTA and the switches extracted and the other blocks as schematics, and without the routes of this macro. The stability and noise benches break the OTA's loops by rewriting its subcircuit, which a flat extraction of the macro no longer holds. This stands on the pending list.
+signoff/halsh.toml names this macro alone, with its extraction in build/merged/halsh_top.spice (`make extracted`, the parallel fingers merged), so every transistor row of the whole circuit is judged on the drawn blocks and the routes between them. The stability and noise benches break the OTA's loops in that flat netlist (python/halsh/holdpoint.py): the MOS devices on OUTP and OUTN whose gates are no phase are the OTA's output devices, and the cascodes on the boost outputs are found by their gate nets.
 
 ## Problems met
 
-The first route took the summing-node trunks of the switches up through the select decode. The decode's nets lie on one side only, so PH1 coupled 365 aF to SUMP and nothing to SUMN. The trunks now leave downwards through the mirrored hold rows, and the summing-node tracks in the bootstrap band span the same width on both sides, so that both cross the same trunks. This brought PH1 to 0.5 aF and the worst phase to 24 aF.
+The first floorplan put the clock generator beside the bias and drew rings 7.5 um wide. The macro came to 74,675 um2, 15 % over the budget. The clock generator now stands over the bias's left end, the rings are narrower, the channel's margins and power tracks are smaller, and the summing-node routes over the OTA sit on the ring's TopMetal1 plane. With the clock generator moved, its phase drops first fell among the switches' drops and shorted on Metal4. The drops now start right of the switches' last trunk, which the script's clash check confirms.
+
+The first route took the summing-node trunks of the switches up through the select decode. The decode's nets lie on one side only, so PH1 coupled 365 aF to SUMP and nothing to SUMN. Sent downwards beside the output trunks instead, they coupled 1.65 fF to their own outputs, which the whole run showed as a gain error of 0.12 % against 0.02 % and as a model disagreement of 0.55 mV (the limit is 0.4 mV). The trunks now stand in the middle of the switches' centre group, between VDD, VSS and VCMI, and leave downwards (see the switches' notes).
 
 A TopMetal1 plane just under the lower summing-node routes still left 63 aF between SUMN and PH1 and PH1B, from the edge of the TopMetal2 route to the phase tracks 7 um below and beside it. The plane now covers the whole channel under the routes.
 
