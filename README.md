@@ -112,9 +112,29 @@ layers of the bias's resistors to the GDS, which Magic leaves out. Each cell has
 analog, signoff/CELL.toml, with the kit's DRC, LVS against the schematic, and rows on that cell alone at
 the four corners on its extracted netlist.
 
-LAYOUT_TABLE
+| Cell | Area | Matching | Rows of its own configuration | Picture |
+|---|---|---|---|---|
+| halsh_bias | 7403 µm² (215.4 × 34.4 µm) | constant-gm pair and mirrors interdigitated with dummies, rppd serpentines with dummy ends, divider segments symmetric about the array's centre | core current 1.5 to 3.7 µA (bias_core) | [halsh_bias](doc/layout/halsh_bias.png) |
+| halsh_ota | 8245 µm² (63.8 × 129.2 µm) | input pair ABBAABBA with dummies, sinks and loads interdigitated in pairs, boost amplifiers and CMFB mirrored | DC gain at both swing edges at least 60 dB, hold loop phase margin at least 55° (ota_ac) | [halsh_ota](doc/layout/halsh_ota.png) |
+| halsh_clkgen | 451 µm² (46.8 × 9.6 µm) | one row of gates, PH1A and PH1 from their own drivers, each phase on its own track | PH1A lead and non-overlap gap 0.5 to 3 ns (clkgen_edges) | [halsh_clkgen](doc/layout/halsh_clkgen.png) |
+| halsh_switches | 7794 µm² (83.3 × 93.6 µm) | P and N sides mirrored, each boost capacitor beside its switch, bootstrap devices in isolated p-wells, summing-node trunks on either side of VSS | every terminal pair of every device at most 1.65 V (switches_stress) | [halsh_switches](doc/layout/halsh_switches.png) |
+| halsh_caps | 19053 µm² (150.5 × 126.6 µm) | 4 × 4 ABBA/BAAB array in a ring of 20 dummies, SUMP and SUMN point-symmetric over a VSS shield, output halves turned round | SUMP against SUMN at most 0.5 %, Cs at most 0.1 % (caps_ac) | [halsh_caps](doc/layout/halsh_caps.png) |
+| halsh_trimdac | 1628 µm² (38.6 × 42.2 µm) | 31 units in a 3 × 11 core, every binary group point-symmetric about the centre unit, dummy rows and ends | largest step error at most 10 % (trimdac_steps) | [halsh_trimdac](doc/layout/halsh_trimdac.png) |
+| halsh_top | 64943 µm² (313.1 × 207.4 µm) | the six blocks with their routes, SUMP and SUMN over a VSS plane, VSS and VDD rings, pins at the edges | phase coupling difference to SUMP and SUMN at most 50 aF (coupling), area at most 65000 µm², LEF | [halsh_top](doc/layout/halsh_top.png) |
 
-MACRO_TEXT
+The six blocks take 0.0446 mm², and the macro's outline 0.0649 mm² against the budget of 0.065 mm².
+The areas are the CELL.area_um2 figures of the same CI run as the results below, and the sizes come
+from the macro's layout log.
+
+The macro places the switches, the capacitor array and the OTA in a row over a routing channel, and
+the bias in a line below it with the clock generator over its left end and the trim DAC beside it
+([picture](doc/layout/halsh_top.png)). The channel holds one Metal3 track a net, reached by Metal4 drops
+from each block's port trunks. SUMP and SUMN run in TopMetal2 over a TopMetal1 VSS plane from the
+switches to the array and from the array to the OTA, and no phase route runs beside or across them.
+The VSS ring is TopMetal1 and the VDD ring Metal5. The ports stand at the edges in the schematic's
+order: VDD, VSS, INP, INN, REFP, REFN and CLK on the left, SEL1, SEL0 and TRIM4 to TRIM0 below, and
+OUTP, OUTN and VCM on the right. doc/notes/halsh_top.md gives the floorplan, the routes and the
+failures met while drawing it.
 
 The whole circuit is simulated from the macro's extraction with capacitance only. `make extracted`
 takes Magic's netlist of halsh_top from `signoff extract` and merges the parallel fingers of each MOS
@@ -133,9 +153,10 @@ device stay reverse-biased while it is off.
 ## Results
 
 The figures below come from the whole `signoff run signoff/halsh.toml` of one `.ci/run` on a fresh
-clone at commit 7827290, with an empty HOME, on this machine with 8 cores. That CI run took 1208 s of
-wall time, with the three drawn cells' own sign-off runs beside the whole circuit, and ended SIGNOFF
-PASS: every row met, and all three planted faults of the whole circuit caught. The
+clone at commit f71dd3e, with an empty HOME, on this machine with 8 cores. That CI run took 897 s of
+wall time, with the seven drawn cells' own sign-off runs beside the whole circuit, and every
+configuration ended SIGNOFF PASS: every row met, and all three planted faults of the whole circuit
+caught on the rebuilt macro. The
 [datasheet](doc/datasheet.md) was written from the same run by `make datasheet`, and
 `tools/datasheet.py --tables` writes the tables here from the run's report and logs.
 
@@ -156,24 +177,24 @@ parameters the model bench takes from runs of the extracted macro at tt.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Unit | View | Result |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≤ 5 | 0.5269 |  |  |  | mV | extracted core | met |
-| function | ≤ 5 | 0.5269 | 0.6743 | 0.7314 | 0.492 | mV | extracted core | met |
-| testmode_tt | ≤ 1 | 0.2005 |  |  |  | mV | extracted core | met |
-| startup | ≤ 10 | 1.95 | 2.95 | 1.95 | 0.9505 | µs | extracted core | met |
-| pm_hold | ≥ 55 | 86.92 | 86.61 | 86.63 | 86.73 | ° | extracted core | met |
-| pm_cm | ≥ 55 | 83.28 | 77.09 | 79.48 | 85.15 | ° | extracted core | met |
-| settling | ≤ 400 | 153.7 | 226.3 | 188 | 131.2 | ns | extracted core | met |
-| sfdr | ≥ 66 | 103 | 100.8 | 91.09 | 101 | dB | extracted core | met |
-| noise | ≤ 150 | 113.4 | 110.5 | 110.5 | 118.1 | µV | extracted core | met |
-| offset_trimmed | ≤ 1 | 0.2381 | 0.2755 | 0.2783 | 0.3545 | mV | extracted core | met |
-| offset_untrimmed | printed | 1.811 | 1.893 | 1.724 | 1.72 | mV | extracted core | measured (stretch) |
-| trim_step | ≤ 0.8 | 0.4891 | 0.4889 | 0.5201 | 0.496 | mV | extracted core | met |
-| gain_error | ≤ 0.25 | 0.001277 | 0.002514 | 0.02146 | 0.003843 | % | extracted core | met |
-| supply_current | ≤ 550 | 134.2 |  |  |  | uA | extracted core | met |
-| model_agreement | ≤ 0.4 | 0.08867 |  |  |  | mV | model | met |
-| model_sfdr | ≥ 72 | 99.66 |  |  |  | dB | model | met (stretch) |
-| droop | ≤ 50 | 0.01282 | 0.3579 | 0.3579 | 1.365 | µV | extracted core | met (stretch) |
-| pm_boost | ≥ 55 | 61.04 | 62.92 | 62.85 | 57.99 | ° | extracted core | met |
+| function_tt | ≤ 5 | 0.9004 |  |  |  | mV | extracted macro | met |
+| function | ≤ 5 | 0.9004 | 1.028 | 1.072 | 0.8898 | mV | extracted macro | met |
+| testmode_tt | ≤ 1 | 0.1168 |  |  |  | mV | extracted macro | met |
+| startup | ≤ 10 | 1.95 | 2.95 | 1.95 | 0.9505 | µs | extracted macro | met |
+| pm_hold | ≥ 55 | 86.86 | 86.5 | 86.54 | 86.69 | ° | extracted macro | met |
+| pm_cm | ≥ 55 | 83.36 | 76.98 | 79.51 | 85.26 | ° | extracted macro | met |
+| settling | ≤ 400 | 153.7 | 229.4 | 189 | 134.5 | ns | extracted macro | met |
+| sfdr | ≥ 66 | 103.9 | 96.69 | 91.49 | 100.5 | dB | extracted macro | met |
+| noise | ≤ 150 | 114.1 | 111.1 | 111.1 | 119 | µV | extracted macro | met |
+| offset_trimmed | ≤ 1 | 0.256 | 0.2087 | 0.3345 | 0.2282 | mV | extracted macro | met |
+| offset_untrimmed | printed | 1.438 | 1.406 | 1.382 | 1.453 | mV | extracted macro | measured (stretch) |
+| trim_step | ≤ 0.8 | 0.4961 | 0.4966 | 0.5281 | 0.5037 | mV | extracted macro | met |
+| gain_error | ≤ 0.25 | 0.001568 | 0.003422 | 0.02194 | 0.004078 | % | extracted macro | met |
+| supply_current | ≤ 550 | 134.9 |  |  |  | uA | extracted macro | met |
+| model_agreement | ≤ 0.4 | 0.08751 |  |  |  | mV | model | met |
+| model_sfdr | ≥ 72 | 99.65 |  |  |  | dB | model | met (stretch) |
+| droop | ≤ 50 | 0.2439 | 1.466 | 1.466 | 1.653 | µV | extracted macro | met (stretch) |
+| pm_boost | ≥ 55 | 59.93 | 61.75 | 61.78 | 56.9 | ° | extracted macro | met |
 
 The controller's rows come from the logic bench, which runs the RTL and the gates that it synthesises
 in Icarus around the model, and from the flow bench, which takes halsh_ctrl through the kit's stock
@@ -193,9 +214,9 @@ OpenROAD flow and times the routed design at the slow and fast Liberty corners w
 The testmode bench runs the production sequence on the whole transistor circuit at tt with the
 controller's RTL acting during the run through d_cosim, passes the 24 held readings to the trim
 procedure and holds shorted samples with the code that it returns. Over its two mismatch samples it set
-codes 16 and 14, read a gain of 0.99964, and left 0.20 and 0.03 mV of offset. The widest spread of a
-group's 8 readings is 0.0028 mV, so SEL settles well before each sample instant (doc/notes/testmode.md).
-The model bench reads 0.089 mV rms between the model and the transistors over the 32-sample record,
+codes 13 and 16, read a gain of 0.99959 and 0.99960, and left 0.12 and 0.08 mV of offset. The widest
+spread of a group's 8 readings is 0.0078 mV, so SEL settles well before each sample instant
+(doc/notes/testmode.md). The model bench reads 0.088 mV rms between the model and the transistors over the 32-sample record,
 almost all of it the input RC's amplitude loss at 469 kHz, which the model's pure delay does not
 represent (doc/notes/model.md).
 
@@ -233,28 +254,30 @@ netlist with the main device's well on X.
 
 CPU seconds are ngspice's own analysis time, summed over every deck of the bench at every corner and
 sample of the same run. Time points are the accepted transient steps. The logic and flow benches run no
-ngspice: the logic bench takes a few seconds and the flow about a minute. The whole run takes 122 CPU
-minutes of ngspice, over the plan's 90-minute budget, because slow_hot adds a quarter and the extracted
-cells cost more per time point than the schematics even with their fingers merged. The whole `.ci/run`
-stays within 30 minutes of wall time on 8 cores (1208 s in the run above).
+ngspice: the logic bench takes a few seconds and the flow about a minute. The whole run takes 83 CPU
+minutes of ngspice on the macro's extraction (257 merged MOS devices), within the 180-minute budget
+that keeps a 2-core CI under 120 minutes. The stability bench fell from 1158 to 181 CPU seconds once
+its hold operating point took a 1 ns maximum step, with every figure unchanged, and the offset bench
+ends each run 10 ns after its last read. The whole `.ci/run` stays within 30 minutes of wall time on
+8 cores (897 s in the run above).
 
 | Bench | Runs | CPU seconds | Time points |
 |---|---|---|---|
-| droop | 4 | 93 | 19480 |
+| droop | 4 | 87 | 19373 |
 | flow | 1 | no ngspice run | |
-| gain | 4 | 143 | 29334 |
-| hold | 4 | 376 | 63079 |
+| gain | 4 | 111 | 29008 |
+| hold | 4 | 318 | 62365 |
 | logic | 1 | no ngspice run | |
-| model | 1 | 476 | 119569 |
-| noise | 4 | 379 | 113552 |
-| offset | 40 | 2665 | 708615 |
-| settle | 4 | 181 | 50534 |
-| sfdr | 4 | 804 | 205170 |
-| stability | 4 | 1158 | 341195 |
-| startup | 4 | 382 | 74560 |
-| testmode | 2 | 439 | 95987 |
-| trim | 4 | 221 | 51323 |
-| all | | 7317 (122.0 minutes) | |
+| model | 1 | 328 | 94327 |
+| noise | 4 | 57 | 16005 |
+| offset | 40 | 2255 | 681987 |
+| settle | 4 | 160 | 50157 |
+| sfdr | 4 | 661 | 202616 |
+| stability | 4 | 181 | 48585 |
+| startup | 4 | 298 | 73806 |
+| testmode | 2 | 358 | 95306 |
+| trim | 4 | 173 | 51111 |
+| all | | 4990 (83.2 minutes) | |
 
 ## Checks not written
 
@@ -269,7 +292,9 @@ LU.b on it.
 ## Open items
 
 Everything that is not met or not built stands in signoff/pending with its reason, and CI prints it.
-Every row of the specification has a bench and is met. PENDING_TEXT
+Every row of the specification has a bench and is met. The list holds one item: the bias divider's
+VCMI/VDD reads 0.18 % high at fast_hot against the 0.1 % that the bias layout aims at, which the
+schematic shows too and the gate leakage of the MOS decoupling on VCM and VCMI causes.
 
 Five planted faults are in, each a patch that signoff applies to a copy. trim_msb_extra_unit gives the
 16-unit trim group a 17th unit in the trim DAC's netlist and layout script, and trim_step must fail on

@@ -13,7 +13,7 @@ signal. In hold each capacitor is flipped around a folded-cascode OTA with gain-
 switched-capacitor common-mode feedback, so the gain is 1/(1 + 1/(Aβ)) and does not depend on capacitor
 matching. A 5-bit current-steering DAC injects the offset trim into the OTA's folding nodes.
 
-Every figure here comes from the whole `signoff run signoff/halsh.toml` on commit 782729069486, which ended SIGNOFF PASS, and this page was written from that run by tools/datasheet.py.
+Every figure here comes from the whole `signoff run signoff/halsh.toml` on commit f71dd3e01148, which ended SIGNOFF PASS, and this page was written from that run by tools/datasheet.py.
 
 ## Block diagram
 
@@ -91,11 +91,11 @@ that the trim procedure returned. Each mismatch sample gives:
 
 | Figure | tt sample 1 | tt sample 2 |
 |---|---|---|
-| Offset after trim (mV) | 0.2005 | 0.0303 |
-| Offset before trim (mV) | 0.4503 | 0.683 |
-| Gain | 0.999644 | 0.999643 |
-| Trim code | 16 | 14 |
-| Widest group spread (mV) | 0.00277 | 0.0001956 |
+| Offset after trim (mV) | 0.1168 | 0.07712 |
+| Offset before trim (mV) | 1.074 | 0.1728 |
+| Gain | 0.999586 | 0.999595 |
+| Trim code | 13 | 16 |
+| Widest group spread (mV) | 0.0038 | 0.00783 |
 
 ## Model
 
@@ -103,24 +103,24 @@ model/halsh_model.sv is a real-number model for Icarus. At each PH1A fall it hol
 G·v_in(t − t_a) + V_os + (code − 15.5)·s + a2·v_in² + a3·v_in³, then slews and settles toward that value
 in hold, and can add seeded kT/C noise of variance 2kT/(β·Cs). It also counts every SEL change between
 100 ns before a CLK fall and the PH1 fall. The model bench takes each parameter from runs of the
-extracted core at tt and compares the model with the transistors on the sfdr bench's stimulus:
+extracted macro at tt and compares the model with the transistors on the sfdr bench's stimulus:
 
 | Parameter or figure | Value | Unit |
 |---|---|---|
-| Gain G | 1.00003 |  |
-| Offset V_os at code 15.5 | 0.04752 | mV |
-| Trim step s | 0.4872 | mV |
-| a2 | 3.044e-07 | 1/V |
-| a3 | -9.304e-05 | 1/V² |
-| Sample instant after the CLK fall | -6.392 | ns |
-| Settling time constant | 19.45 | ns |
-| Slew rate | 5.211 | V/µs |
-| Feedback factor β | 0.8284 |  |
+| Gain G | 1.00001 |  |
+| Offset V_os at code 15.5 | 0.04146 | mV |
+| Trim step s | 0.4942 | mV |
+| a2 | 1.36e-05 | 1/V |
+| a3 | -3.511e-05 | 1/V² |
+| Sample instant after the CLK fall | -6.286 | ns |
+| Settling time constant | 19.7 | ns |
+| Slew rate | 5.093 | V/µs |
+| Feedback factor β | 0.8265 |  |
 | Sampling capacitance Cs | 2.542 | pF |
-| Sampled noise, sqrt(2kT/(β·Cs)) | 62.74 | µV |
-| Model against transistors, rms over 32 samples | 0.08867 | mV |
-| Transistors' SFDR, 32 samples | 102.8 | dB |
-| Model's SFDR, 4096 samples with noise | 99.66 | dB |
+| Sampled noise, sqrt(2kT/(β·Cs)) | 62.81 | µV |
+| Model against transistors, rms over 32 samples | 0.08751 | mV |
+| Transistors' SFDR, 32 samples | 104.6 | dB |
+| Model's SFDR, 4096 samples with noise | 99.65 | dB |
 
 ## Operating conditions
 
@@ -143,28 +143,28 @@ The results below are judged at four corners:
 
 ## Results
 
-Each row is the worst value at each corner, over the mismatch samples where the row has them. "Extracted core" means halsh_ota, halsh_switches, halsh_caps simulated from their extracted layouts (capacitance only) and halsh_bias, halsh_clkgen, halsh_trimdac from their schematics. "Model" rows come from the real-number model, whose parameters the model bench takes from runs of the extracted core at the same corner.
+Each row is the worst value at each corner, over the mismatch samples where the row has them. "Extracted macro" means the whole circuit simulated from the extraction of the drawn macro halsh_top, every block and the routes between them, with capacitance only and parallel fingers merged. "Model" rows come from the real-number model, whose parameters the model bench takes from runs of the extracted macro at the same corner.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Unit | View | Result |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≤ 5 | 0.5269 |  |  |  | mV | extracted core | met |
-| function | ≤ 5 | 0.5269 | 0.6743 | 0.7314 | 0.492 | mV | extracted core | met |
-| testmode_tt | ≤ 1 | 0.2005 |  |  |  | mV | extracted core | met |
-| startup | ≤ 10 | 1.95 | 2.95 | 1.95 | 0.9505 | µs | extracted core | met |
-| pm_hold | ≥ 55 | 86.92 | 86.61 | 86.63 | 86.73 | ° | extracted core | met |
-| pm_cm | ≥ 55 | 83.28 | 77.09 | 79.48 | 85.15 | ° | extracted core | met |
-| settling | ≤ 400 | 153.7 | 226.3 | 188 | 131.2 | ns | extracted core | met |
-| sfdr | ≥ 66 | 103 | 100.8 | 91.09 | 101 | dB | extracted core | met |
-| noise | ≤ 150 | 113.4 | 110.5 | 110.5 | 118.1 | µV | extracted core | met |
-| offset_trimmed | ≤ 1 | 0.2381 | 0.2755 | 0.2783 | 0.3545 | mV | extracted core | met |
-| offset_untrimmed | printed | 1.811 | 1.893 | 1.724 | 1.72 | mV | extracted core | measured (stretch) |
-| trim_step | ≤ 0.8 | 0.4891 | 0.4889 | 0.5201 | 0.496 | mV | extracted core | met |
-| gain_error | ≤ 0.25 | 0.001277 | 0.002514 | 0.02146 | 0.003843 | % | extracted core | met |
-| supply_current | ≤ 550 | 134.2 |  |  |  | uA | extracted core | met |
-| model_agreement | ≤ 0.4 | 0.08867 |  |  |  | mV | model | met |
-| model_sfdr | ≥ 72 | 99.66 |  |  |  | dB | model | met (stretch) |
-| droop | ≤ 50 | 0.01282 | 0.3579 | 0.3579 | 1.365 | µV | extracted core | met (stretch) |
-| pm_boost | ≥ 55 | 61.04 | 62.92 | 62.85 | 57.99 | ° | extracted core | met |
+| function_tt | ≤ 5 | 0.9004 |  |  |  | mV | extracted macro | met |
+| function | ≤ 5 | 0.9004 | 1.028 | 1.072 | 0.8898 | mV | extracted macro | met |
+| testmode_tt | ≤ 1 | 0.1168 |  |  |  | mV | extracted macro | met |
+| startup | ≤ 10 | 1.95 | 2.95 | 1.95 | 0.9505 | µs | extracted macro | met |
+| pm_hold | ≥ 55 | 86.86 | 86.5 | 86.54 | 86.69 | ° | extracted macro | met |
+| pm_cm | ≥ 55 | 83.36 | 76.98 | 79.51 | 85.26 | ° | extracted macro | met |
+| settling | ≤ 400 | 153.7 | 229.4 | 189 | 134.5 | ns | extracted macro | met |
+| sfdr | ≥ 66 | 103.9 | 96.69 | 91.49 | 100.5 | dB | extracted macro | met |
+| noise | ≤ 150 | 114.1 | 111.1 | 111.1 | 119 | µV | extracted macro | met |
+| offset_trimmed | ≤ 1 | 0.256 | 0.2087 | 0.3345 | 0.2282 | mV | extracted macro | met |
+| offset_untrimmed | printed | 1.438 | 1.406 | 1.382 | 1.453 | mV | extracted macro | measured (stretch) |
+| trim_step | ≤ 0.8 | 0.4961 | 0.4966 | 0.5281 | 0.5037 | mV | extracted macro | met |
+| gain_error | ≤ 0.25 | 0.001568 | 0.003422 | 0.02194 | 0.004078 | % | extracted macro | met |
+| supply_current | ≤ 550 | 134.9 |  |  |  | uA | extracted macro | met |
+| model_agreement | ≤ 0.4 | 0.08751 |  |  |  | mV | model | met |
+| model_sfdr | ≥ 72 | 99.65 |  |  |  | dB | model | met (stretch) |
+| droop | ≤ 50 | 0.2439 | 1.466 | 1.466 | 1.653 | µV | extracted macro | met (stretch) |
+| pm_boost | ≥ 55 | 59.93 | 61.75 | 61.78 | 56.9 | ° | extracted macro | met |
 
 The noise row is an estimate: ngspice has no periodic noise analysis, so the hold-phase noise comes from .noise to 100 MHz at the hold operating point, and the sampled kT/C is added as 2kT/(β·Cs). Stretch rows are printed and gate nothing.
 
@@ -184,44 +184,54 @@ halsh_ctrl is taken through the kit's stock OpenROAD flow with sg13g2_stdcell at
 
 ## Area
 
-The three drawn cells take 0.035 mm². The floorplan layout/halsh_core.tcl places them in a row with 10 µm channels for the routes, which are not drawn, and gives the core an outline of 322.8 × 127.2 µm (0.041 mm²). The bias, the clock generator and the trim DAC are not drawn, so their area is not included.
+Every block is drawn, and the six take 0.0446 mm². The macro halsh_top places them with its routing channel, summing-node routes and supply rings in an outline of 313.1 × 207.4 µm (0.0649 mm²), against a budget of 0.065 mm².
 
 | Cell | Area | Size | Its own signoff run |
 |---|---|---|---|
-| halsh_ota | 8114 µm² | 63.8 × 127.2 µm | SIGNOFF PASS |
-| halsh_switches | 8103 µm² | 88.5 × 91.6 µm | SIGNOFF PASS |
+| halsh_bias | 7403 µm² | 215.4 × 34.4 µm | SIGNOFF PASS |
+| halsh_ota | 8245 µm² | 63.8 × 129.2 µm | SIGNOFF PASS |
+| halsh_clkgen | 451 µm² | 46.8 × 9.6 µm | SIGNOFF PASS |
+| halsh_switches | 7794 µm² | 83.3 × 93.6 µm | SIGNOFF PASS |
 | halsh_caps | 19053 µm² | 150.5 × 126.6 µm | SIGNOFF PASS |
-| three cells | 35270 µm² | | |
-| halsh_core floorplan | 41054 µm² | 322.8 × 127.2 µm | |
+| halsh_trimdac | 1628 µm² | 38.6 × 42.2 µm | SIGNOFF PASS |
+| halsh_top | 64943 µm² | 313.1 × 207.4 µm | SIGNOFF PASS |
 
 ## Plots
 
-**Held output against input** (bench hold at tt, extracted core, run on 782729069486)
+**Held output against input** (bench hold at tt, extracted macro, run on f71dd3e01148)
 
 ![Held output against input](plots/held.png)
 
-**Spectrum of the 32-sample transistor record beside the 4096-point model record** (benches sfdr and model at tt, the transistor record from the extracted core and the model record with its noise on, run on 782729069486)
+**Spectrum of the 32-sample transistor record beside the 4096-point model record** (benches sfdr and model at tt, the transistor record from the extracted macro and the model record with its noise on, run on f71dd3e01148)
 
 ![Spectrum of the 32-sample transistor record beside the 4096-point model record](plots/spectra.png)
 
-**Settling of the hold** (bench settle at slow_cold, the slowest corner, extracted core, run on 782729069486)
+**Settling of the hold** (bench settle at slow_cold, the slowest corner, extracted macro, run on f71dd3e01148)
 
 ![Settling of the hold](plots/settling.png)
 
-**Offset against trim code** (bench trim at tt, extracted core, run on 782729069486)
+**Offset against trim code** (bench trim at tt, extracted macro, run on f71dd3e01148)
 
 ![Offset against trim code](plots/trim.png)
 
-**Output noise spectral density in hold** (bench noise at fast_hot and 85 °C, the noisiest corner, extracted core, run on 782729069486)
+**Output noise spectral density in hold** (bench noise at fast_hot and 85 °C, the noisiest corner, extracted macro, run on f71dd3e01148)
 
 ![Output noise spectral density in hold](plots/noise.png)
 
 
-The layouts of the drawn cells and of the floorplan:
+The layouts of the drawn blocks and of the macro:
+
+**halsh_bias** (drawn by make layout, pictured by make pictures)
+
+![halsh_bias](layout/halsh_bias.png)
 
 **halsh_ota** (drawn by make layout, pictured by make pictures)
 
 ![halsh_ota](layout/halsh_ota.png)
+
+**halsh_clkgen** (drawn by make layout, pictured by make pictures)
+
+![halsh_clkgen](layout/halsh_clkgen.png)
 
 **halsh_switches** (drawn by make layout, pictured by make pictures)
 
@@ -231,7 +241,11 @@ The layouts of the drawn cells and of the floorplan:
 
 ![halsh_caps](layout/halsh_caps.png)
 
-**halsh_core** (drawn by make layout, pictured by make pictures)
+**halsh_trimdac** (drawn by make layout, pictured by make pictures)
 
-![halsh_core](layout/halsh_core.png)
+![halsh_trimdac](layout/halsh_trimdac.png)
+
+**halsh_top** (drawn by make layout, pictured by make pictures)
+
+![halsh_top](layout/halsh_top.png)
 

@@ -107,7 +107,7 @@ The same testbench on the extracted layout before the two changes (MS in a well 
 | hold_input_na before (nA) | 0.158 | 0.0013 | 14.38 | 17.68 |
 | hold_input_na after (nA) | 0.050 | 0.0003 | 0.061 | 3.33 |
 
-At every corner the worst pair is now XMN1 of the SEL = 01 decode gate, from drain to source. When SEL steps from 01 to 10 while PH1 is low, S1B and SEL0 fall together and their gate charge pulls the floating stack nodes of that NAND3 below VSS until the junction clamps them at about -0.3 V. On the schematic it reaches 1.62 V at fast_hot (`signoff sim signoff/halsh_switches.toml stress --corner fast_hot --schematic`), 31 mV inside the limit. Before N1 was driven, the worst pair at slow_cold and slow_hot was MN10 of a bootstrap, whose drain N1 was lifted above VDD at turn-on.
+At every corner the worst pair is now XMN1 of the SEL = 01 decode gate, from drain to source. These runs were made before the port trunks were drawn. The row device_voltage in the CI run that the README names reads 1.558 V at fast_hot on the current layout. When SEL steps from 01 to 10 while PH1 is low, S1B and SEL0 fall together and their gate charge pulls the floating stack nodes of that NAND3 below VSS until the junction clamps them at about -0.3 V. On the schematic it reaches 1.62 V at fast_hot (`signoff sim signoff/halsh_switches.toml stress --corner fast_hot --schematic`), 31 mV inside the limit. Before N1 was driven, the worst pair at slow_cold and slow_hot was MN10 of a bootstrap, whose drain N1 was lifted above VDD at turn-on.
 
 The gate of MS, MN3 and MN8 sees at most the boost voltage against its bulk on X, and the drain of MN7 sees G - N1, 1.14 V at fast_hot. Before the wells were drawn, all four bulks were the substrate, and the gate-to-bulk pair of MS reached 1.93 V at tt and 2.08 V at fast_hot.
 
@@ -137,14 +137,14 @@ Each device has its gate contacts on top. Gates are strapped up in Metal2 to one
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 83.3 x 92.6 um | the GDS written by `make layout` |
-| Area, halsh_switches.area_um2 | 7710 um2 | `signoff run signoff/halsh_switches.toml` |
+| Size | 83.3 x 93.6 um, with the port trunks | the macro's layout log |
+| Area, halsh_switches.area_um2 | 7794 um2 | `signoff run signoff/halsh_switches.toml` in the CI run that the README names |
 | DRC, kit deck | no violation | same run |
 | LVS | 90 devices and 22 ports match | same run |
-| Wiring, halsh_switches.wiring_fF | 643 fF | same run |
-| Wiring on SIGP, SIGN | 41 fF | extracted netlist of the same run |
-| Wiring on SUMP, SUMN | 7 fF | same netlist |
-| Wiring on the boosted gate G | 13 fF | same netlist |
+| Wiring, halsh_switches.wiring_fF | 693 fF | same run |
+| Wiring on SIGP, SIGN | 43, 42 fF | extracted netlist of the same run |
+| Wiring on SUMP, SUMN | 14 fF, with the trunks to the lower edge | same netlist |
+| Wiring on the boosted gate G | 12, 11 fF | same netlist |
 
 The planted fault tests/faults/switches_no_substrate_ties.patch leaves the substrate ties out, and the same run reports it through rule LU.b of the kit's deck. The deck counts the p-taps inside the isolated wells as ties, so the fault is reported in the hold and logic rows only (31 N+ areas). The area is above what the rows need, because the band heights are set by the number of nets, and the corners beside the hold and logic rows are empty. The isolated wells widen the bootstrap row to 48 um and the cell by 17 um.
 
