@@ -14,16 +14,8 @@ set pad 1.2
 set pad_space 3.2
 set left 1.6
 
-# Paint one rectangle, snapped to the grid
-proc rect {layer x0 y0 x1 y1} {
-    global grid
-    set c {}
-    foreach v [list $x0 $y0 $x1 $y1] {
-        lappend c [format %.3fum [expr {round($v / $grid) * $grid}]]
-    }
-    box {*}$c
-    paint $layer
-}
+# Load the painting procedures
+source [file join [file dirname [info script]] paint.tcl]
 
 # Paint a square via centred on a point
 proc via {layer x y {size 0.2}} {

@@ -5,16 +5,8 @@ drc off
 load halsh_clkgen -silent
 box 0 0 0 0
 
-# Snap to the 0.005 um grid
-proc g {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Paint one rectangle
-proc rect {layer x1 y1 x2 y2} {
-    box [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]
-    paint $layer
-}
+# Load the painting procedures
+source [file join [file dirname [info script]] paint.tcl]
 
 # Paint a via centred on a point
 proc via {layer x y} {

@@ -5,16 +5,8 @@ drc off
 load halsh_top -silent
 catch {cellname delete (UNNAMED)}
 
-# Snap to the 0.005 um grid
-proc g {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Paint one rectangle from any two corners
-proc rect {layer x1 y1 x2 y2} {
-    box [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]
-    paint $layer
-}
+# Load the painting procedures
+source [file join [file dirname [info script]] paint.tcl]
 
 # Paint a wire of a given width between two points on one axis
 proc wire {layer x1 y1 x2 y2 width} {
@@ -96,6 +88,8 @@ proc pin {key} {
 # Ring and channel sizes in um
 set ring_vss {0.5 2.5}
 set ring_vdd {2.5 4.5}
+set vss_ring [expr {([lindex $ring_vss 0] + [lindex $ring_vss 1]) / 2.0}]
+set vdd_ring [expr {([lindex $ring_vdd 0] + [lindex $ring_vdd 1]) / 2.0}]
 set inner 5.5
 set pitch 0.6
 set track 0.3
@@ -142,11 +136,8 @@ set x_ota [expr {$x_caps + 89.2 + 1.5 + 31.9}]
 place halsh_ota xota $x_ota [expr {$row_y + 128.63}] h
 set right [expr {max($x_ota + 31.9, [lindex [dict get $outline xtrimdac] 2])}]
 set width [expr {$right + $inner}]
-lassign [dict get $outline xcaps] - - - caps_top
-lassign [dict get $outline xota] - - - ota_top
-set row_top [expr {max($caps_top, $ota_top)}]
 
-# Collect each net's drops to its track, as x, the far end's y, and a tag for the clash check
+# Collect each net's drops to its track, as x and the far end's y
 set drops [dict create]
 proc drop {net x y} {
     global drops
@@ -262,19 +253,17 @@ foreach net {INP INN REFP REFN} {
 foreach net {OUTP OUTN VCM} {
     dict set span $net [list [lindex [dict get $span $net] 0] [expr {$width - $track / 2.0}]]
 }
-set vdd_x [expr {([lindex $ring_vdd 0] + [lindex $ring_vdd 1]) / 2.0}]
-set vss_x [expr {([lindex $ring_vss 0] + [lindex $ring_vss 1]) / 2.0}]
-dict set span VDD [list $vdd_x [expr {$width - $vdd_x}]]
-dict set span VSS [list $vss_x [expr {$width - $vss_x}]]
+dict set span VDD [list $vdd_ring [expr {$width - $vdd_ring}]]
+dict set span VSS [list $vss_ring [expr {$width - $vss_ring}]]
 dict for {net xs} $span {
     lassign $xs x1 x2
     set width_t [expr {$net in {VDD VSS} ? $power_track : $track}]
     wire metal3 $x1 [dict get $track_y $net] $x2 [dict get $track_y $net] $width_t
 }
-foreach x [list $vdd_x [expr {$width - $vdd_x}]] {
+foreach x [list $vdd_ring [expr {$width - $vdd_ring}]] {
     stack $x [dict get $track_y VDD] 3 5
 }
-foreach x [list $vss_x [expr {$width - $vss_x}]] {
+foreach x [list $vss_ring [expr {$width - $vss_ring}]] {
     stack $x [dict get $track_y VSS] 3 6
 }
 
@@ -353,8 +342,6 @@ foreach offset {-20 0 20 60} {
 }
 
 # Tie the clock generator's rails to the left rings
-set vdd_ring [expr {([lindex $ring_vdd 0] + [lindex $ring_vdd 1]) / 2.0}]
-set vss_ring [expr {([lindex $ring_vss 0] + [lindex $ring_vss 1]) / 2.0}]
 lassign [pin xclkgen.VDD] - x y
 wire metal1 [expr {$x + 0.2}] $y $vdd_ring $y 0.4
 stack $vdd_ring $y 1 5

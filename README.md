@@ -315,7 +315,7 @@ runs beyond the four corners, which were made on the blocks before the macro was
 | rtl | the test controller halsh_ctrl |
 | model | the real-number model halsh_model and its sine testbench |
 | flow | the stock OpenROAD flow's settings and constraints for halsh_ctrl, and its timing script |
-| layout | the Magic scripts of the six drawn blocks and of the macro halsh_top |
+| layout | the Magic scripts of the six drawn blocks and of the macro halsh_top, and paint.tcl with the painting procedures that four of them share |
 | benches | whole-circuit testbenches (decks and Python command benches), with shared includes; benches/logic holds the controller's Icarus testbenches and benches/testmode the controller's wrapper for d_cosim |
 | benches/blocks | block testbenches, their configuration (`make blocks CORNER=tt`) and the crossings configuration |
 | python/halsh | measurement code (coherent FFT and SFDR, worst-case picks, trim procedure, kT/C and noise contributors, loop gain, raw-file reader, the model's fits, the test mode's groups) and the finger merge of extracted netlists |
