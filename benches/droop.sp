@@ -1,6 +1,7 @@
 * halsh droop bench: one hold lengthened to 1.5 us
 .include benches/include/options.spice
 .include benches/include/harness.spice
+.include benches/include/channel0.spice
 .include benches/include/power_up.spice
 .include benches/include/reference.spice
 .include benches/include/normal_mode.spice
@@ -19,7 +20,8 @@ rinn inn_source inn 2k
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
-tran 1n 3.55u uic
+* steps of at most 5 ns, which move no figure by more than 1 uV against 1 ns steps
+tran 1n 3.55u 0 5n uic
 rusage time tranpoints
 write droop.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 .endc

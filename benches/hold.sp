@@ -1,6 +1,7 @@
 * halsh hold bench: 1 Vpp differential sine, 62.5 kHz
 .include benches/include/options.spice
 .include benches/include/harness.spice
+.include benches/include/channel0.spice
 .include benches/include/power_up.spice
 .include benches/include/reference.spice
 .include benches/include/clock.spice
@@ -15,7 +16,8 @@ rinn inn_source inn 2k
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a) i(vsupply)
-tran 1n 10.6u uic
+* steps of at most 5 ns, which move no figure by more than 1 uV against 1 ns steps
+tran 1n 10.6u 0 5n uic
 rusage time tranpoints
 write hold.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a) i(vsupply)
 .endc

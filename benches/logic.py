@@ -31,11 +31,12 @@ def count_after(label, text):
 
 
 def sequence_failures(text):
-    """The testbench's own failures, which include the model's SEL window violations, plus any other model error."""
+    """The testbench's own failures, which include the model's SEL and CH window violations, plus any other model
+    error."""
     if not FINISHED.search(text):
         raise BenchError("the sequence testbench did not finish")
     counted = count_after("failures counted", text)
-    window = count_after("SEL window violations", text)
+    window = count_after("SEL window violations", text) + count_after("CH window violations", text)
     errors = len(re.findall(r"^ERROR:", text, re.MULTILINE))
     return counted + max(0, errors - window)
 
@@ -47,6 +48,13 @@ def reset_unknowns(text):
     if re.search(r"^known before reset", text, re.MULTILINE):
         raise BenchError("outputs were known before the reset, so the reset test shows nothing")
     return count_after("unknown outputs", text)
+
+
+def reset_failures(text):
+    """Wrong output values that the reset testbench saw while RST_N was low."""
+    if not FINISHED.search(text):
+        raise BenchError("the reset testbench did not finish")
+    return count_after("reset values wrong", text)
 
 
 def simulate(label, top, sources, work):
@@ -105,8 +113,9 @@ def main():
         print("logic: sequence on the RTL", flush=True)
         failures = sequence_failures(simulate("rtl", "halsh_ctrl_tb", [RTL, MODEL, BENCH / "halsh_ctrl_tb.sv"], work))
         print("logic: reset on the RTL", flush=True)
-        unknowns = reset_unknowns(simulate("rtl_reset", "halsh_ctrl_reset_tb",
-                                           [RTL, BENCH / "halsh_ctrl_reset_tb.sv"], work))
+        output = simulate("rtl_reset", "halsh_ctrl_reset_tb", [RTL, BENCH / "halsh_ctrl_reset_tb.sv"], work)
+        unknowns = reset_unknowns(output)
+        failures += reset_failures(output)
 
         # the same on the synthesised gates
         print("logic: synthesis with yosys", flush=True)
@@ -115,8 +124,9 @@ def main():
         failures += sequence_failures(simulate("gates", "halsh_ctrl_tb",
                                                gates + [MODEL, BENCH / "halsh_ctrl_tb.sv"], work))
         print("logic: reset on the gates", flush=True)
-        unknowns += reset_unknowns(simulate("gates_reset", "halsh_ctrl_reset_tb",
-                                            gates + [BENCH / "halsh_ctrl_reset_tb.sv"], work))
+        output = simulate("gates_reset", "halsh_ctrl_reset_tb", gates + [BENCH / "halsh_ctrl_reset_tb.sv"], work)
+        unknowns += reset_unknowns(output)
+        failures += reset_failures(output)
     except BenchError as error:
         print(f"logic: {error}")
         return 1

@@ -15,6 +15,8 @@ SAMPLES = 3
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 PROBES = "v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)"
+# Steps of at most 5 ns move no figure by more than 0.2 uV against 1 ns steps, at half the time points.
+MAX_STEP_NS = 5
 
 DECK = """* halsh offset run {name}
 {includes}
@@ -55,7 +57,7 @@ def held_values(folder, name, header_text, trim_text, periods, vdd):
     deck = folder / f"{name}.sp"
     includes = ngspice.circuit_includes(header, os.environ["SIGNOFF_NETLIST"])
     # the last held value is read 450 ns after the last CLK fall, so the run ends 10 ns after that
-    control = ngspice.transient_control(name, PROBES, periods - 0.04)
+    control = ngspice.transient_control(name, PROBES, periods - 0.04, max_step_ns=MAX_STEP_NS)
     deck.write_text(DECK.format(name=name, includes=includes, trim=trim_text, control=control))
     ngspice.run(deck, folder)
     plot = read_single(folder / f"{name}.raw")

@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"
 
 import numpy as np  # noqa: E402
 
-from halsh import held, spectrum, trim, worst  # noqa: E402
+from halsh import held, scan as scanning, spectrum, trim, worst  # noqa: E402
 from halsh.rawfile import read_single  # noqa: E402
 
 PERIOD = 1e-6
@@ -127,7 +127,48 @@ def startup():
     figure("common_mode_us", 1e6 * common_time)
 
 
-BENCHES = {"startup": startup, "hold": hold, "settle": settle, "sfdr": sfdr, "gain": gain, "trim": trim_step, "droop": droop}
+# passes 1 and 2 of the scan bench as (start, first channel, holds), and pass 3 as (start, periods)
+SCAN_PASSES = ((4e-6, 0, 9), (13e-6, 1, 12))
+SCAN_THIRD_PASS = (24.96e-6, 2)
+OFF_PINS = ("in1p", "in1n", "in2p", "in2n", "in3p", "in3n")
+SOURCE_RESISTANCE = 2e3
+
+
+def scan():
+    plot = load("scan")
+    time = plot["time"]
+    output = differential(plot, "v(outp)", "v(outn)")
+
+    # compare channel 0 with its mean, and channels 1 to 3 with their inputs
+    deviations = []
+    errors = []
+    for start, first_channel, count in SCAN_PASSES:
+        channels, instants, outputs = scanning.scan_samples(
+            time, plot["v(clk)"], plot["v(xdut.ph1a)"], plot["v(ch1)"], plot["v(ch0)"], output, supply(),
+            start, first_channel, count)
+        deviations.append(scanning.deviation_from_mean(outputs[channels == 0]))
+        for channel in (1, 2, 3):
+            chosen = channels == channel
+            inputs = held.at(time, differential(plot, f"v(in{channel}p)", f"v(in{channel}n)"), instants[chosen])
+            errors.extend(outputs[chosen] - inputs)
+    figure("crosstalk_mv", 1e3 * worst.largest(deviations))
+    figure("error_mv", 1e3 * worst.largest_magnitude(errors))
+
+    # average the off pins' currents late in each track and hold of pass 3
+    start, periods = SCAN_THIRD_PASS
+    windows = scanning.late_windows(time, plot["v(clk)"], supply(), start, periods)
+    codes = scanning.channel_codes(time, plot["v(ch1)"], plot["v(ch0)"], windows.ravel(), supply())
+    if np.any(codes != 0):
+        raise scanning.ScanError(f"CH is not 0 throughout pass 3 from {start:.6g} s")
+    currents = []
+    for pin in OFF_PINS:
+        currents.extend(scanning.pin_currents(
+            time, plot[f"v({pin}_source)"], plot[f"v({pin})"], SOURCE_RESISTANCE, windows))
+    figure("off_input_na", 1e9 * worst.largest_magnitude(currents))
+
+
+BENCHES = {"startup": startup, "hold": hold, "settle": settle, "sfdr": sfdr, "gain": gain, "trim": trim_step, "droop": droop,
+           "scan": scan}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -1,6 +1,7 @@
 * halsh settle bench: input alternating +-0.5 V differential
 .include benches/include/options.spice
 .include benches/include/harness.spice
+.include benches/include/channel0.spice
 .include benches/include/power_up.spice
 .include benches/include/reference.spice
 .include benches/include/clock.spice

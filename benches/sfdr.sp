@@ -1,6 +1,7 @@
 * halsh sfdr bench: coherent 15/32 MHz sine, 32 held values
 .include benches/include/options.spice
 .include benches/include/harness.spice
+.include benches/include/channel0.spice
 .include benches/include/power_up.spice
 .include benches/include/reference.spice
 .include benches/include/clock.spice

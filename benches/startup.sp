@@ -1,6 +1,7 @@
 * halsh startup bench: 10 us supply ramp from 0 V
 .include benches/include/options.spice
 .include benches/include/harness.spice
+.include benches/include/channel0.spice
 
 * supply and reference ramp together over 10 us
 vsupply vdd 0 pwl(0 0 10u {vdd})
@@ -36,7 +37,8 @@ rtrim0 trim0_source trim0 1k
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(vcm) v(clk) v(xdut.xbias_rs)
-tran 2n 24u uic
+* steps of at most 5 ns, which move no figure by more than 1 uV against 1 ns steps
+tran 2n 24u 0 5n uic
 rusage time tranpoints
 write startup.raw v(vdd) v(outp) v(outn) v(vcm) v(clk) v(xdut.xbias_rs)
 .endc

@@ -1,6 +1,7 @@
 * halsh trim bench: shorted input held at codes 0 1 2 4 8 16 31
 .include benches/include/options.spice
 .include benches/include/harness.spice
+.include benches/include/channel0.spice
 .include benches/include/power_up.spice
 .include benches/include/reference.spice
 .include benches/include/clock.spice
@@ -31,7 +32,8 @@ rtrim0 trim0_source trim0 1k
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
-tran 1n 9.0u uic
+* steps of at most 5 ns, which move no figure by more than 1 uV against 1 ns steps
+tran 1n 9.0u 0 5n uic
 rusage time tranpoints
 write trim.raw v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.ph1a)
 .endc

@@ -112,8 +112,9 @@ set line_top [expr {max($bias_top + 0.5 + $cy1 - $cy0, $inner + $ty1 - $ty0)}]
 
 # List the channel's tracks from the top down
 # The left-edge pins come in port order from the top, and the right-edge pins from the bottom.
-set order {SIGP SIGN VCM OUTN OUTP INP INN REFP REFN VCMI VBP VBPC VBNC VBN VBT FOLDP FOLDN
-    PH1 PH1B PH1A PH1AB PH2 PH2B SEL1 SEL0}
+# CH1 and CH0 stand above the bias's tracks, because the switches' trunks for them pass over its VBP port.
+set order {SIGP SIGN VCM OUTN OUTP IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N CH1 CH0 REFP REFN VCMI VBP VBPC
+    VBNC VBN VBT FOLDP FOLDN PH1 PH1B PH1A PH1AB PH2 PH2B SEL1 SEL0}
 set channel [expr {0.9 + [llength $order] * $pitch + 1.7 + 0.6}]
 set row_y [expr {$line_top + $channel}]
 set track_y [dict create]
@@ -128,9 +129,11 @@ dict set track_y VSS [expr {$y - 1.4}]
 # Place the row: switches, capacitor array and OTA, bottoms on the channel
 # The switches and the OTA are flipped, so that each summing node's route encloses or stays clear of
 # the other's and the two never cross.
-set x_switches [expr {$inner + 41.65}]
-place halsh_switches xswitches $x_switches [expr {$row_y + 0.645}] h
-set x_caps [expr {$x_switches + 41.65 + 3.0 + 61.3}]
+lassign [outline_of halsh_switches] sx0 sy0 sx1 sy1
+set x_switches [expr {$inner + $sx1}]
+place halsh_switches xswitches $x_switches [expr {$row_y - $sy0}] h
+set switches_top [expr {$row_y + $sy1 - $sy0}]
+set x_caps [expr {$x_switches - $sx0 + 3.0 + 61.3}]
 place halsh_caps xcaps $x_caps [expr {$row_y + 63.3}]
 set x_ota [expr {$x_caps + 89.2 + 1.5 + 31.9}]
 place halsh_ota xota $x_ota [expr {$row_y + 128.63}] h
@@ -145,7 +148,8 @@ proc drop {net x y} {
 }
 
 # Take the switches' and OTA's port trunks straight down
-foreach net {VDD VSS INP INN REFP REFN VCM VCMI SEL1 SEL0 PH1 PH1B PH1A PH1AB PH2 PH2B SIGP SIGN OUTP OUTN} {
+foreach net {VDD VSS IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N REFP REFN VCM VCMI SEL1 SEL0 CH1 CH0 PH1 PH1B PH1A PH1AB PH2 PH2B
+        SIGP SIGN OUTP OUTN} {
     lassign [pin xswitches.$net] - x
     drop $net $x [expr {$row_y + 0.4}]
 }
@@ -208,7 +212,7 @@ stack $x $py 3 4
 drop VBT $x $py
 
 # Run SEL1 and SEL0 down to the lower edge beside the clock generator
-set sel_x {SEL1 6.3 SEL0 6.9}
+set sel_x {SEL1 6.3 SEL0 6.9 CH1 7.5 CH0 8.1}
 dict for {net x} $sel_x {
     drop $net $x 0.1
 }
@@ -247,7 +251,7 @@ dict for {net list} $drops {
 }
 
 # Extend the edge pins' tracks and the supplies to the edges and rings
-foreach net {INP INN REFP REFN} {
+foreach net {IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N REFP REFN} {
     dict set span $net [list [expr {$track / 2.0}] [lindex [dict get $span $net] 1]]
 }
 foreach net {OUTP OUTN VCM} {
@@ -320,7 +324,9 @@ foreach net {SUMN SUMP} input {INP INN} {
 set sump_y [dict get $upper_y SUMP]
 
 # Draw the supply rings, VSS in TopMetal1 outside VDD in Metal5
-set height [expr {$sump_y + 1.2}]
+# The switches stand taller than the OTA, but they use neither Metal5 nor TopMetal1 above their boost
+# capacitors, so the upper rings and the plane may cover their top.
+set height [expr {max($sump_y + 1.2, $switches_top + 1.0)}]
 lassign $ring_vss a b
 rect metal6 $a $a [expr {$width - $a}] $b
 rect metal6 $a $a $b [expr {$height - $a}]
@@ -331,9 +337,11 @@ rect metal5 $a $a $b [expr {$height - $a}]
 rect metal5 [expr {$width - $b}] $a [expr {$width - $a}] [expr {$height - $a}]
 rect metal5 $a [expr {$height - $b}] [expr {$width - $a}] [expr {$height - $a}]
 
-# Shield the upper summing-node tracks with VSS in TopMetal1, which closes the ring at the top
+# Shield the upper summing-node tracks with VSS in TopMetal1, and close the ring at the top
+# The plane stops 1.2 um above SUMP's track, because a wider one needs the slits of rule Slt.c.
 set a [lindex $ring_vss 0]
-rect metal6 $a $shield_low [expr {$width - $a}] [expr {$height - $a}]
+rect metal6 $a $shield_low [expr {$width - $a}] [expr {$sump_y + 1.2 - $a}]
+rect metal6 $a [expr {$height - [lindex $ring_vss 1]}] [expr {$width - $a}] [expr {$height - $a}]
 
 # Tie the array's shield mesh up to the plane
 foreach offset {-20 0 20 60} {
@@ -376,7 +384,7 @@ port_label VDD $index metal5 {*}[lrange $ring_vdd 0 0] [expr {$height - 20.0}] [
 incr index
 port_label VSS $index metal6 [lindex $ring_vss 0] [expr {$height - 20.0}] [lindex $ring_vss 1] [expr {$height - 19.0}]
 incr index
-foreach net {INP INN REFP REFN} {
+foreach net {IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N REFP REFN} {
     set y [dict get $track_y $net]
     port_label $net $index metal3 0.0 [expr {$y - 0.15}] 0.4 [expr {$y + 0.15}]
     incr index

@@ -31,31 +31,38 @@ module halsh_model #(
 ) (
     input  logic       clk,    // master clock, track while high, sample at its fall
     input  logic [1:0] sel,    // 00 input, 01 shorted (v_in = 0), 10 +reference, 11 -reference
+    input  logic [1:0] ch,     // channel held when SEL = 00
     input  logic [4:0] trim,   // offset-trim code
-    input  real        vin,    // differential input at the source (INP - INN), V
+    input  real        vin0,   // differential inputs at the sources (INkP - INkN), V
+    input  real        vin1,
+    input  real        vin2,
+    input  real        vin3,
     input  real        vref,   // bench reference REFP - REFN, V (0.4 V)
     output real        vout    // differential output OUTP - OUTN, V (0 in track: output short)
 );
 
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real NOISE_RMS = $sqrt(2.0 * BOLTZMANN * (TEMPERATURE + 273.15) / (BETA * CS));
-    localparam real SEL_SETUP = 100.0;
+    localparam real SETUP = 100.0;
     localparam real SETTLED = 1e-9;
     localparam real SETTLE_STEP = 0.5;
     localparam real SLEW_PER_NS = SLEW * 1e-3;
     localparam integer DEPTH = 4096;
 
     integer sel_violations = 0;
+    integer ch_violations = 0;
     integer seed = SEED;
 
-    real history_time [0:DEPTH-1];
-    real history_value [0:DEPTH-1];
-    integer history_count = 0;
-    integer newest = -1;
+    real history_time [0:3][0:DEPTH-1];
+    real history_value [0:3][0:DEPTH-1];
+    integer history_count [0:3] = '{0, 0, 0, 0};
+    integer newest [0:3] = '{-1, -1, -1, -1};
 
     real sel_changes [$];
+    real ch_changes [$];
     logic [1:0] previous_sel = 2'bxx;
-    bit sel_window = 0;
+    logic [1:0] previous_ch = 2'bxx;
+    bit window = 0;
     real fall_time = 0.0;
     real held = 0.0;
     event hold_start;
@@ -70,35 +77,55 @@ module halsh_model #(
             $fatal(1, "TAU, SLEW, CS must be positive and BETA in (0, 1]");
     end
 
-    // Keep the input history
-    always @(vin) begin
-        newest = (newest + 1) % DEPTH;
-        history_time[newest] = $realtime;
-        history_value[newest] = vin;
-        if (history_count < DEPTH)
-            history_count = history_count + 1;
-    end
+    // Keep each input's history
+    task automatic remember(integer channel, real value);
+        newest[channel] = (newest[channel] + 1) % DEPTH;
+        history_time[channel][newest[channel]] = $realtime;
+        history_value[channel][newest[channel]] = value;
+        if (history_count[channel] < DEPTH)
+            history_count[channel] = history_count[channel] + 1;
+    endtask
 
-    // Interpolate the input at an earlier instant
-    function automatic real input_at(real instant);
+    always @(vin0) remember(0, vin0);
+    always @(vin1) remember(1, vin1);
+    always @(vin2) remember(2, vin2);
+    always @(vin3) remember(3, vin3);
+
+    function automatic real present_input(integer channel);
+        case (channel)
+            0: return vin0;
+            1: return vin1;
+            2: return vin2;
+            default: return vin3;
+        endcase
+    endfunction
+
+    // Interpolate one input at an earlier instant
+    function automatic real input_at(integer channel, real instant);
+        integer count;
+        integer last;
         integer age;
         integer later;
         integer earlier;
         real fraction;
-        if (history_count == 0 || instant >= history_time[newest])
-            return vin;
-        for (age = 1; age < history_count; age = age + 1) begin
-            later = (newest - age + 1 + DEPTH) % DEPTH;
-            earlier = (newest - age + DEPTH) % DEPTH;
-            if (history_time[earlier] <= instant) begin
-                fraction = (instant - history_time[earlier]) / (history_time[later] - history_time[earlier]);
-                return history_value[earlier] + fraction * (history_value[later] - history_value[earlier]);
+        count = history_count[channel];
+        last = newest[channel];
+        if (count == 0 || instant >= history_time[channel][last])
+            return present_input(channel);
+        for (age = 1; age < count; age = age + 1) begin
+            later = (last - age + 1 + DEPTH) % DEPTH;
+            earlier = (last - age + DEPTH) % DEPTH;
+            if (history_time[channel][earlier] <= instant) begin
+                fraction = (instant - history_time[channel][earlier])
+                           / (history_time[channel][later] - history_time[channel][earlier]);
+                return history_value[channel][earlier]
+                       + fraction * (history_value[channel][later] - history_value[channel][earlier]);
             end
         end
-        earlier = (newest - history_count + 1 + DEPTH) % DEPTH;
-        if (history_count == DEPTH)
-            $error("input history holds no point before %0.3f ns", instant);
-        return history_value[earlier];
+        earlier = (last - count + 1 + DEPTH) % DEPTH;
+        if (count == DEPTH)
+            $error("input %0d history holds no point before %0.3f ns", channel, instant);
+        return history_value[channel][earlier];
     endfunction
 
     function automatic real noise_sample();
@@ -116,18 +143,19 @@ module halsh_model #(
 
     function automatic real source_at(real instant);
         case (sel)
-            2'b00: return input_at(instant);
+            2'b00: return input_at(ch, instant);
             2'b01: return 0.0;
             2'b10: return vref;
             default: return -vref;
         endcase
     endfunction
 
-    // Count SEL changes in the window around the sample instant
-    // A change out of an unknown SEL is left to the check at the sample instant.
+    // Count SEL and CH changes in the window around the sample instant
+    // A change out of an unknown value is left to the check at the sample instant. CH is checked
+    // whatever SEL is, as the controller must keep both out of the window.
     always @(sel) begin
         if (!$isunknown(previous_sel)) begin
-            if (sel_window) begin
+            if (window) begin
                 sel_violations = sel_violations + 1;
                 $error("SEL changed at %0.3f ns, before PH1 fell after the CLK fall at %0.3f ns", $realtime, fall_time);
             end else begin
@@ -137,25 +165,46 @@ module halsh_model #(
         previous_sel = sel;
     end
 
+    always @(ch) begin
+        if (!$isunknown(previous_ch)) begin
+            if (window) begin
+                ch_violations = ch_violations + 1;
+                $error("CH changed at %0.3f ns, before PH1 fell after the CLK fall at %0.3f ns", $realtime, fall_time);
+            end else begin
+                ch_changes.push_back($realtime);
+            end
+        end
+        previous_ch = ch;
+    end
+
     // Sample, then start the hold
     always @(negedge clk) begin
         fall_time = $realtime;
-        sel_window = 1;
-        while (sel_changes.size() > 0 && sel_changes[0] < fall_time - SEL_SETUP)
+        window = 1;
+        while (sel_changes.size() > 0 && sel_changes[0] < fall_time - SETUP)
             void'(sel_changes.pop_front());
         while (sel_changes.size() > 0) begin
             sel_violations = sel_violations + 1;
             $error("SEL changed at %0.3f ns, less than %0.0f ns before the CLK fall at %0.3f ns",
-                   sel_changes.pop_front(), SEL_SETUP, fall_time);
+                   sel_changes.pop_front(), SETUP, fall_time);
+        end
+        while (ch_changes.size() > 0 && ch_changes[0] < fall_time - SETUP)
+            void'(ch_changes.pop_front());
+        while (ch_changes.size() > 0) begin
+            ch_violations = ch_violations + 1;
+            $error("CH changed at %0.3f ns, less than %0.0f ns before the CLK fall at %0.3f ns",
+                   ch_changes.pop_front(), SETUP, fall_time);
         end
 
         #(PH1A_DELAY);
         if ($isunknown(sel) || $isunknown(trim))
             $error("SEL %b or TRIM %b unknown at the sample instant", sel, trim);
+        else if (sel == 2'b00 && $isunknown(ch))
+            $error("CH %b unknown at the sample instant with SEL 00", ch);
         held = held_value(source_at(fall_time + APERTURE));
 
         #(PH1_DELAY - PH1A_DELAY);
-        sel_window = 0;
+        window = 0;
 
         #(PH2_DELAY - PH1_DELAY);
         -> hold_start;

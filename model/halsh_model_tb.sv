@@ -37,8 +37,12 @@ module halsh_model_tb #(
 
     logic clk = 1'b0;
     logic [1:0] sel = 2'b00;
+    logic [1:0] ch = 2'b00;
     logic [4:0] trim = CODE;
-    real vin = 0.0;
+    real vin0 = 0.0;
+    real vin1 = 0.0;
+    real vin2 = 0.0;
+    real vin3 = 0.0;
     real vref = 0.4;
     real vout;
 
@@ -50,11 +54,12 @@ module halsh_model_tb #(
         .GAIN(GAIN), .OFFSET(OFFSET), .STEP(STEP), .A2(A2), .A3(A3),
         .APERTURE(APERTURE), .PH1A_DELAY(PH1A_DELAY), .PH1_DELAY(PH1_DELAY), .PH2_DELAY(PH2_DELAY),
         .TAU(TAU), .SLEW(SLEW), .BETA(BETA), .CS(CS), .TEMPERATURE(TEMPERATURE), .NOISE(NOISE), .SEED(SEED)
-    ) dut (.clk(clk), .sel(sel), .trim(trim), .vin(vin), .vref(vref), .vout(vout));
+    ) dut (.clk(clk), .sel(sel), .ch(ch), .trim(trim), .vin0(vin0), .vin1(vin1), .vin2(vin2), .vin3(vin3),
+           .vref(vref), .vout(vout));
 
-    // Drive the sine on a fine grid
+    // Drive the sine into channel 0 on a fine grid
     initial forever begin
-        vin = AMPLITUDE * $sin(2.0 * PI * FREQUENCY * $realtime * 1e-9);
+        vin0 = AMPLITUDE * $sin(2.0 * PI * FREQUENCY * $realtime * 1e-9);
         #(GRID);
     end
 
@@ -83,7 +88,8 @@ module halsh_model_tb #(
                 $fdisplay(record, "%.15e", vout);
         end
         $fclose(record);
-        $display("halsh_model_tb: done at %0.1f ns, %0d SEL violations", $realtime, dut.sel_violations);
+        $display("halsh_model_tb: done at %0.1f ns, %0d SEL and %0d CH violations", $realtime,
+                 dut.sel_violations, dut.ch_violations);
         $finish;
     end
 

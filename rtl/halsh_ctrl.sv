@@ -4,7 +4,10 @@ module halsh_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test,
+    input  logic       scan,
+    input  logic [1:0] chan,
     output logic [1:0] sel,
+    output logic [1:0] ch,
     output logic       busy
 );
 
@@ -14,6 +17,7 @@ module halsh_ctrl (
   localparam int SAMPLES = 8;
 
   logic test_meta, test_sync, test_last;
+  logic scan_meta, scan_sync, scan_last;
   logic [2:0] count;
   logic [1:0] sel_next;
   logic [2:0] count_next;
@@ -50,5 +54,18 @@ module halsh_ctrl (
       count <= count_next;
       busy <= sel_next != SEL_INPUT;
     end
+
+  // synchronise SCAN and find its rising edge
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {scan_meta, scan_sync, scan_last} <= 3'b000;
+    else {scan_meta, scan_sync, scan_last} <= {scan, scan_meta, scan_sync};
+
+  // CHAN while SCAN is low, otherwise channels 0 to 3 in turn
+  // CH keeps stepping through a test sequence, so that every fourth sample stays on one channel.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) ch <= 2'd0;
+    else if (!scan_sync) ch <= chan;
+    else if (!scan_last) ch <= 2'd0;
+    else ch <= ch + 2'd1;
 
 endmodule

@@ -1,10 +1,10 @@
 * halsh core level
-.subckt halsh_core VDD VSS INP INN REFP REFN VCM VCMI SEL1 SEL0 PH1 PH1B PH1A PH1AB PH2 PH2B
-+ OUTP OUTN FOLDP FOLDN VBP VBPC VBNC VBN
+.subckt halsh_core VDD VSS IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N REFP REFN VCM VCMI SEL1 SEL0 CH1 CH0
++ PH1 PH1B PH1A PH1AB PH2 PH2B OUTP OUTN FOLDP FOLDN VBP VBPC VBNC VBN
 
 * sampling network
-xswitches VDD VSS INP INN REFP REFN VCM VCMI SEL1 SEL0 PH1 PH1B PH1A PH1AB PH2 PH2B
-+ SIGP SIGN SUMP SUMN OUTP OUTN halsh_switches
+xswitches VDD VSS IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N REFP REFN VCM VCMI SEL1 SEL0 CH1 CH0
++ PH1 PH1B PH1A PH1AB PH2 PH2B SIGP SIGN SUMP SUMN OUTP OUTN halsh_switches
 xcaps SIGP SUMP SIGN SUMN OUTP OUTN VSS halsh_caps
 
 * hold amplifier

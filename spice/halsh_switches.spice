@@ -1,6 +1,6 @@
 * halsh switches
-.subckt halsh_switches VDD VSS INP INN REFP REFN VCM VCMI SEL1 SEL0 PH1 PH1B PH1A PH1AB PH2 PH2B
-+ SIGP SIGN SUMP SUMN OUTP OUTN
+.subckt halsh_switches VDD VSS IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N REFP REFN VCM VCMI SEL1 SEL0
++ CH1 CH0 PH1 PH1B PH1A PH1AB PH2 PH2B SIGP SIGN SUMP SUMN OUTP OUTN
 
 * select inverters
 XMSN1 S1B SEL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -8,8 +8,18 @@ XMSP1 S1B SEL1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMSN0 S0B SEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMSP0 S0B SEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* decode 00, input
-XDIN PH1 S1B S0B ENINB ENIN VDD VSS halsh_switches_gate
+* input select, SEL = 00
+XMIN1 INSEL SEL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMIN0 INSEL SEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMIP1 INSEL SEL1 NI VDD sg13_lv_pmos w=1u l=0.13u
+XMIP0 NI SEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* channel inverters
+XMCN1 C1B CH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMCP1 C1B CH1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMCN0 C0B CH0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMCP0 C0B CH0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+
 * decode 01, common mode
 XDCM PH1 S1B SEL0 ENCMB ENCM VDD VSS halsh_switches_gate
 * decode 10, plus reference
@@ -17,21 +27,29 @@ XDRP PH1 SEL1 S0B ENRPB ENRP VDD VSS halsh_switches_gate
 * decode 11, minus reference
 XDRN PH1 SEL1 SEL0 ENRNB ENRN VDD VSS halsh_switches_gate
 
-* boost plate release
-* ENINX falls 0.3 to 0.4 ns after ENIN rises and rises with ENIN falling. The boost capacitor bottom plates stay
-* grounded until the switch gates are up, otherwise charging the gates pulls them below VSS.
-XMEN1 END1 ENIN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-XMEP1 END1 ENIN VDD VDD sg13_lv_pmos w=1u l=0.5u
-XMEN2 END2 END1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-XMEP2 END2 END1 VDD VDD sg13_lv_pmos w=1u l=0.5u
-XMEN3 ENINX ENIN N3 VSS sg13_lv_nmos w=2u l=0.13u
-XMEN4 N3 END2 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMEP3 ENINX ENIN VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMEP4 ENINX END2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+* channel decode, SEL = 00 and CH = k
+* PH1 drives the device next to the output, as in the select decode, so a channel opens one gate
+* delay after PH1 falls, as the test mux does.
+XD0 PH1 INSEL C1B C0B EN0B EN0 VDD VSS halsh_switches_gate4
+XD1 PH1 INSEL C1B CH0 EN1B EN1 VDD VSS halsh_switches_gate4
+XD2 PH1 INSEL CH1 C0B EN2B EN2 VDD VSS halsh_switches_gate4
+XD3 PH1 INSEL CH1 CH0 EN3B EN3 VDD VSS halsh_switches_gate4
 
-* bootstrapped input switches
-XBSP INP SIGP ENIN ENINB ENINX VDD VSS halsh_switches_boot
-XBSN INN SIGN ENIN ENINB ENINX VDD VSS halsh_switches_boot
+* boost plate release, one for each channel
+XR0 EN0 EN0X VDD VSS halsh_switches_release
+XR1 EN1 EN1X VDD VSS halsh_switches_release
+XR2 EN2 EN2X VDD VSS halsh_switches_release
+XR3 EN3 EN3X VDD VSS halsh_switches_release
+
+* bootstrapped input switches, each with its own boost capacitor
+XB0P IN0P SIGP EN0 EN0B EN0X VDD VSS halsh_switches_boot
+XB0N IN0N SIGN EN0 EN0B EN0X VDD VSS halsh_switches_boot
+XB1P IN1P SIGP EN1 EN1B EN1X VDD VSS halsh_switches_boot
+XB1N IN1N SIGN EN1 EN1B EN1X VDD VSS halsh_switches_boot
+XB2P IN2P SIGP EN2 EN2B EN2X VDD VSS halsh_switches_boot
+XB2N IN2N SIGN EN2 EN2B EN2X VDD VSS halsh_switches_boot
+XB3P IN3P SIGP EN3 EN3B EN3X VDD VSS halsh_switches_boot
+XB3N IN3N SIGN EN3 EN3B EN3X VDD VSS halsh_switches_boot
 
 * test mux
 XTCP SIGP VCM ENCM ENCMB VDD VSS halsh_switches_mux
@@ -73,6 +91,35 @@ XMP3 YB C VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMN4 Y YB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMP4 Y YB VDD VDD sg13_lv_pmos w=2u l=0.13u
 .ends halsh_switches_gate
+
+* channel gate, NAND4 and inverter
+* The stack of four is wider than the NAND3's, so a channel turns on about as fast as the test mux.
+.subckt halsh_switches_gate4 A B C D YB Y VDD VSS
+XMN1 YB A N1 VSS sg13_lv_nmos w=2u l=0.13u
+XMN2 N1 B N2 VSS sg13_lv_nmos w=2u l=0.13u
+XMN3 N2 C N3 VSS sg13_lv_nmos w=2u l=0.13u
+XMN4 N3 D VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMP1 YB A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMP2 YB B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMP3 YB C VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMP4 YB D VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMN5 Y YB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMP5 Y YB VDD VDD sg13_lv_pmos w=2u l=0.13u
+.ends halsh_switches_gate4
+
+* boost plate release
+* ENX falls 0.3 to 0.4 ns after EN rises and rises with EN falling. The boost capacitor bottom plates stay
+* grounded until the switch gates are up, otherwise charging the gates pulls them below VSS.
+.subckt halsh_switches_release EN ENX VDD VSS
+XMN1 END1 EN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+XMP1 END1 EN VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMN2 END2 END1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+XMP2 END2 END1 VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMN3 ENX EN N3 VSS sg13_lv_nmos w=2u l=0.13u
+XMN4 N3 END2 VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMP3 ENX EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMP4 ENX END2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+.ends halsh_switches_release
 
 * test-mux transmission gate
 * 3/0.5 with 6/0.3, at most 4 kohm over VCM +- 0.2 V

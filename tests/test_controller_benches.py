@@ -105,21 +105,25 @@ def test_check_setup_complaint_is_found():
 SEQUENCE = """failure at 9500 ns: SEL changed to 01 500 ns after CLK rose
 ERROR: model/halsh_model.sv:140: SEL changed inside the window
 ERROR: model/halsh_model.sv:160: SEL unknown at the sample instant
+ERROR: model/halsh_model.sv:150: CH changed inside the window
 SEL window violations: 1
-failures counted: 2
+CH window violations: 1
+failures counted: 3
 benches/logic/halsh_ctrl_tb.sv:219: $finish called at 125460000 (1ps)
 """
 
 
 def test_sequence_failures_add_other_model_errors():
-    assert logic.sequence_failures(SEQUENCE) == 3
+    assert logic.sequence_failures(SEQUENCE) == 4
 
 
 def test_unfinished_or_garbled_sequence_fails():
     with pytest.raises(logic.BenchError):
         logic.sequence_failures(SEQUENCE.replace("$finish called", "stopped"))
     with pytest.raises(logic.BenchError):
-        logic.sequence_failures(SEQUENCE.replace("failures counted: 2", "failures counted: two"))
+        logic.sequence_failures(SEQUENCE.replace("failures counted: 3", "failures counted: two"))
+    with pytest.raises(logic.BenchError):
+        logic.sequence_failures(SEQUENCE.replace("CH window violations: 1\n", ""))
 
 
 def test_reset_needs_unknown_start():
@@ -127,3 +131,12 @@ def test_reset_needs_unknown_start():
     assert logic.reset_unknowns("unknown outputs: 3\n" + finished) == 3
     with pytest.raises(logic.BenchError):
         logic.reset_unknowns("known before reset\nunknown outputs: 0\n" + finished)
+
+
+def test_reset_values_are_counted():
+    finished = "$finish called at 57200000 (1ps)\n"
+    assert logic.reset_failures("reset values wrong: 2\nunknown outputs: 0\n" + finished) == 2
+    with pytest.raises(logic.BenchError):
+        logic.reset_failures("unknown outputs: 0\n" + finished)
+    with pytest.raises(logic.BenchError):
+        logic.reset_failures("reset values wrong: 0\n")

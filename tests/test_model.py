@@ -140,7 +140,8 @@ module sel_bench;
     logic clk = 1'b1;
     logic [1:0] sel = 2'b00;
     real vout;
-    halsh_model dut (.clk(clk), .sel(sel), .trim(5'd16), .vin(0.0), .vref(0.4), .vout(vout));
+    halsh_model dut (.clk(clk), .sel(sel), .ch(2'b00), .trim(5'd16), .vin0(0.0), .vin1(0.0), .vin2(0.0),
+                     .vin3(0.0), .vref(0.4), .vout(vout));
     initial begin
         #300 sel = 2'b01;
         #150 sel = 2'b10;
@@ -164,3 +165,84 @@ def test_model_counts_sel_changes_near_the_sample(tmp_path):
     # the change 50 ns before the fall and the one 1 ns after it, not those 200 ns away
     assert "violations 2" in output
     assert output.count("ERROR") == 2
+
+
+CH_BENCH = """`timescale 1ns / 1ps
+module ch_bench;
+    logic clk = 1'b1;
+    logic [1:0] ch = 2'b00;
+    real vout;
+    halsh_model dut (.clk(clk), .sel(2'b01), .ch(ch), .trim(5'd16), .vin0(0.0), .vin1(0.0), .vin2(0.0),
+                     .vin3(0.0), .vref(0.4), .vout(vout));
+    initial begin
+        #300 ch = 2'b01;
+        #150 ch = 2'b10;
+        #50 clk = 1'b0;
+        #1 ch = 2'b11;
+        #200 ch = 2'b00;
+        #249 clk = 1'b1;
+        #500 clk = 1'b0;
+        #10 $display("violations %0d %0d", dut.sel_violations, dut.ch_violations);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_model_counts_ch_changes_near_the_sample(tmp_path):
+    bench = tmp_path / "ch_bench.sv"
+    bench.write_text(CH_BENCH)
+    output = icarus(tmp_path, [ROOT / "model" / "halsh_model.sv", bench])
+
+    # counted as for SEL, although SEL = 01 leaves the channels out
+    assert "violations 0 2" in output
+    assert output.count("ERROR") == 2
+
+
+LEVELS = [0.1, -0.2, 0.3, -0.4]
+SLOPES = [1e-5, -2e-5, 3e-5, -4e-5]
+
+CHANNEL_BENCH = """`timescale 1ns / 1ps
+module channel_bench;
+    logic clk = 1'b1;
+    logic [1:0] sel = 2'b00;
+    logic [1:0] ch = 2'b00;
+    real levels [4] = '{{{levels}}};
+    real slopes [4] = '{{{slopes}}};
+    real vin [4];
+    real vout;
+    halsh_model #(.GAIN(1.0), .OFFSET(0.0), .STEP(0.0), .A2(0.0), .A3(0.0), .APERTURE(-6.0), .TAU(5.0)) dut (
+        .clk(clk), .sel(sel), .ch(ch), .trim(5'd16), .vin0(vin[0]), .vin1(vin[1]), .vin2(vin[2]), .vin3(vin[3]),
+        .vref(0.4), .vout(vout));
+    always #500 clk = ~clk;
+    initial forever begin
+        for (int k = 0; k < 4; k++) vin[k] = levels[k] + slopes[k] * $realtime;
+        #1;
+    end
+    initial begin
+        for (int period = 0; period < 10; period++) begin
+            #50 ch = 2'(period);
+            sel = period == 9 ? 2'b01 : 2'b00;
+            #900 $display("held %b %0d %.9f", sel, ch, vout);
+            #50;
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_model_holds_the_selected_channel(tmp_path):
+    bench = tmp_path / "channel_bench.sv"
+    bench.write_text(CHANNEL_BENCH.format(levels=", ".join(map(repr, LEVELS)), slopes=", ".join(map(repr, SLOPES))))
+    output = icarus(tmp_path, [ROOT / "model" / "halsh_model.sv", bench])
+    assert "ERROR" not in output
+    held = [line.split()[1:] for line in output.splitlines() if line.startswith("held ")]
+    assert len(held) == 10
+
+    # each channel's own ramp 6 ns before its CLK fall, and zero for the shorted input in the last period
+    for period, (sel, channel, value) in enumerate(held):
+        instant = period * 1000.0 + 500.0 - 6.0
+        assert int(channel) == period % 4
+        expected = 0.0 if sel == "01" else LEVELS[period % 4] + SLOPES[period % 4] * instant
+        assert float(value) == pytest.approx(expected, abs=1e-9)

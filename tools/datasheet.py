@@ -530,7 +530,8 @@ def write(run, build):
              "2kT/(β·Cs). Stretch rows are printed and gate nothing.")
     area_text = (f"Every block is drawn, and the six take {blocks / 1e6:.4f} mm². The macro {MACRO} places them "
                  f"with its routing channel, summing-node routes and supply rings in an outline of "
-                 f"{width:.1f} × {height:.1f} µm ({macro_area / 1e6:.4f} mm²), against a budget of 0.065 mm².")
+                 f"{width:.1f} × {height:.1f} µm ({macro_area / 1e6:.4f} mm²), against a budget of 0.08 mm² "
+                 f"with four channels.")
     fields = {
         "run_line": run_line,
         "corner_table": corner_table(),

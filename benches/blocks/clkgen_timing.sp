@@ -16,7 +16,14 @@ Vrefp refp 0 {vcm+0.2}
 Vrefn refn 0 {vcm-0.2}
 Rinp vcm inp 2k
 Rinn vcm inn 2k
-X2 vdd 0 inp inn refp refn vcm vcmi 0 0 ph1 ph1b ph1a ph1ab ph2 ph2b sigp sign sump sumn outp outn halsh_switches
+Rin1p vcm in1p 2k
+Rin1n vcm in1n 2k
+Rin2p vcm in2p 2k
+Rin2n vcm in2n 2k
+Rin3p vcm in3p 2k
+Rin3n vcm in3n 2k
+X2 vdd 0 inp inn in1p in1n in2p in2n in3p in3n refp refn vcm vcmi 0 0 0 0
++ ph1 ph1b ph1a ph1ab ph2 ph2b sigp sign sump sumn outp outn halsh_switches
 X3 sigp sump sign sumn outp outn 0 halsh_caps
 * OTA output stand-in
 Rop outp vcm 500
@@ -45,7 +52,7 @@ meas tran t_ph1a_fall when v(ph1a)=$&half fall=1
 meas tran t_ph2_rise when v(ph2)=$&half rise=1
 meas tran t_ph1_lo when v(ph1)=$&lo fall=1
 meas tran t_ph2_lo when v(ph2)=$&lo rise=1
-meas tran t_gate_off when v(x2.xbsp.g)=$&lo fall=1
+meas tran t_gate_off when v(x2.xb0p.g)=$&lo fall=1
 
 * rising CLK edge
 meas tran t_clk_rise when v(clk)=$&half rise=2

@@ -18,9 +18,18 @@ Vcmi vcmi 0 {vcmi}
 Vrefp refp 0 {vcm+0.2}
 Vrefn refn 0 {vcm-0.2}
 
+* channels 1 to 3 idle at mid-supply through 2 kohm, CH = 00
+Rin1p in1p vcm 2k
+Rin1n in1n vcm 2k
+Rin2p in2p vcm 2k
+Rin2n in2n vcm 2k
+Rin3p in3p vcm 2k
+Rin3n in3n vcm 2k
+
 * blocks under test
 X1 vdd 0 clk ph1 ph1b ph1a ph1ab ph2 ph2b halsh_clkgen
-X2 vdd 0 inp inn refp refn vcm vcmi sel1 sel0 ph1 ph1b ph1a ph1ab ph2 ph2b sigp sign sump sumn outp outn halsh_switches
+X2 vdd 0 inp inn in1p in1n in2p in2n in3p in3n refp refn vcm vcmi sel1 sel0 0 0
++ ph1 ph1b ph1a ph1ab ph2 ph2b sigp sign sump sumn outp outn halsh_switches
 X3 sigp sump sign sumn outp outn 0 halsh_caps
 XLP1 ph1 0 cparasitic c=100f
 XLP1B ph1b 0 cparasitic c=100f
@@ -105,14 +114,14 @@ let track_err_mv = 1000*worst_input
 let track_lag_ns = worst_lag/1n
 
 * bootstrap device stress, P side, after the first period
-let g = v(x2.xbsp.g)
-let y = v(x2.xbsp.y)
-let x = v(x2.xbsp.x)
-let p = v(x2.xbsp.p)
-let n1 = v(x2.xbsp.n1)
-let en = v(x2.enin)
-let enb = v(x2.eninb)
-let enx = v(x2.eninx)
+let g = v(x2.xb0p.g)
+let y = v(x2.xb0p.y)
+let x = v(x2.xb0p.x)
+let p = v(x2.xb0p.p)
+let n1 = v(x2.xb0p.n1)
+let en = v(x2.en0)
+let enb = v(x2.en0b)
+let enx = v(x2.en0x)
 let vd = v(vdd)
 let win = time gt 1u
 
@@ -172,7 +181,7 @@ while k < 7
   let k = k + 1
 end
 * N1 of both bootstrapped switches
-let n1n = v(x2.xbsn.n1)
+let n1n = v(x2.xb0n.n1)
 let boot_n1_max = max(vecmax(win*n1), vecmax(win*n1n))
 echo "hold_drift_uv = $&hold_drift_uv"
 echo "hold_input_na = $&hold_input_na"

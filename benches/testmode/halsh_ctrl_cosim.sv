@@ -6,6 +6,7 @@
 
 `include "halsh_ctrl.sv"
 
+// The deck drives CH1 and CH0 from its own sources, so the scan inputs are tied low here.
 module halsh_ctrl_cosim (
     input  logic clk,
     input  logic rst_n,
@@ -19,7 +20,10 @@ module halsh_ctrl_cosim (
       .clk  (clk),
       .rst_n(rst_n),
       .test (test),
+      .scan (1'b0),
+      .chan (2'd0),
       .sel  ({sel1, sel0}),
+      .ch   (),
       .busy (busy)
   );
 

@@ -42,14 +42,19 @@ def hold_samples(time, clock, sample_phase, inputs, output, supply, lead_in, cou
     if clock_falls.size < lead_in + count:
         raise WaveformError(f"only {clock_falls.size} CLK falls, need {lead_in + count}")
     falls = clock_falls[lead_in:lead_in + count]
-    instants = []
-    for fall in falls:
-        later = phase_falls[(phase_falls > fall - 10e-9) & (phase_falls < fall + 20e-9)]
-        if later.size != 1:
-            raise WaveformError(f"no single sample-phase fall near the CLK fall at {fall:.4g} s")
-        instants.append(later[0])
-    instants = np.array(instants)
+    instants = sample_instants(phase_falls, falls)
     return instants, at(time, inputs, instants), at(time, output, falls + read_delay), falls
+
+
+def sample_instants(phase_falls, clock_falls):
+    """The one sample-phase fall near each CLK fall."""
+    instants = []
+    for fall in clock_falls:
+        near = phase_falls[(phase_falls > fall - 10e-9) & (phase_falls < fall + 20e-9)]
+        if near.size != 1:
+            raise WaveformError(f"no single sample-phase fall near the CLK fall at {fall:.4g} s")
+        instants.append(near[0])
+    return np.array(instants)
 
 
 def bench_samples(plot, supply, lead_in, count, read_delay=450e-9):

@@ -18,6 +18,7 @@ COMMON = """.include {header}
 .include {netlist}
 .include {root}/benches/include/options.spice
 .include {root}/benches/include/harness.spice
+.include {root}/benches/include/channel0.spice
 .include {root}/benches/include/reference.spice
 .include {root}/benches/include/normal_mode.spice
 

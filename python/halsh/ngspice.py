@@ -45,8 +45,8 @@ def corner_header(header, temp=None, vdd=None):
     return text
 
 
-BENCH_PARTS = ("benches/include/options.spice", "benches/include/harness.spice", "benches/include/power_up.spice",
-               "benches/include/reference.spice", "benches/include/clock.spice")
+BENCH_PARTS = ("benches/include/options.spice", "benches/include/harness.spice", "benches/include/channel0.spice",
+               "benches/include/power_up.spice", "benches/include/reference.spice", "benches/include/clock.spice")
 
 
 def circuit_includes(header, netlist):
@@ -56,9 +56,10 @@ def circuit_includes(header, netlist):
     return "\n".join(lines)
 
 
-def transient_control(name, probes, stop_us, options=()):
+def transient_control(name, probes, stop_us, options=(), max_step_ns=None):
     """The .control block of a transient from power-up that writes its probes to NAME.raw."""
-    lines = [".control", "set num_threads=1", *options, f"save {probes}", f"tran 1n {stop_us}u uic",
+    step = f" 0 {max_step_ns}n" if max_step_ns else ""
+    lines = [".control", "set num_threads=1", *options, f"save {probes}", f"tran 1n {stop_us}u{step} uic",
              "rusage time tranpoints", f"write {name}.raw {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -2,8 +2,9 @@
 
 halsh is a fully differential track-and-hold for the IHP SG13G2 process. It sits between the
 programmable-gain stage and the 12-bit SAR ADC of a multichannel biopotential wearable, and holds a
-1 Vpp differential input at 1 MS/s for the ADC's capacitor DAC. It uses sg13_lv devices only and runs
-from 1.08 to 1.32 V and from -20 to 85 °C.
+1 Vpp differential input at 1 MS/s for the ADC's capacitor DAC. Four differential input channels share
+its hold stage, and a channel code on pins chooses the one sampled in each track phase. It uses sg13_lv
+devices only and runs from 1.08 to 1.32 V and from -20 to 85 °C.
 
 Each side samples onto 2.52 pF of cap_cmim with bottom-plate sampling. The summing-node switch opens
 first, on the advanced phase PH1A, so the charge on the capacitor is frozen at that edge and does not
@@ -11,7 +12,7 @@ depend on the signal-dependent resistance of the input switch. In hold the capac
 around a folded-cascode OTA, so the held value is the sampled input times 1/(1 + 1/(Aβ)) and does not
 depend on capacitor matching. A test mode selects a shorted input or a bench reference, through which
 the production tester reads offset and gain and sets a 5-bit offset trim. A standard-cell controller,
-halsh_ctrl, runs the test sequence, and a real-number SystemVerilog model, whose parameters come from
+halsh_ctrl, runs the test sequence and the channel scan, and a real-number SystemVerilog model, whose parameters come from
 runs of the transistor circuit, stands in for the transistors in long records.
 
 The [datasheet](doc/datasheet.md) gives pins, timing, the results at each corner, the area and the main
@@ -20,15 +21,16 @@ curves, written from the last whole sign-off run.
 ## Block diagram
 
 ```
- INP,INN ─2k─┐                                               ┌─ OUTP ─ 2 pF (ADC)
- REFP,REFN ──┤ switches   SIGP,SIGN ┌──────┐ SUMP,SUMN ┌─────┴────┐
- VCM ────────┤ bootstrap ───────────┤ caps ├───────────┤ ota+cmfb │  2 pF OUTP-OUTN (in caps)
- SEL1,SEL0 ──┤ test mux  ◄── OUTP,N └──────┘           └─────┬────┘
+ IN0P..IN3N ─2k─┐                                            ┌─ OUTP ─ 2 pF (ADC)
+ REFP,REFN ─────┤ switches  SIGP,SIGN ┌──────┐ SUMP,SUMN ┌─────┴────┐
+ VCM ───────────┤ 4 × boot ───────────┤ caps ├───────────┤ ota+cmfb │  2 pF OUTP-OUTN (in caps)
+ SEL1,SEL0 ─────┤ test mux ◄── OUTP,N └──────┘           └─────┬────┘
+ CH1,CH0 ───────┘
              └──▲──────┘                        FOLDP,FOLDN ▲ └─ OUTN ─ 2 pF (ADC)
  CLK ─► clkgen ─┘ PH1 PH1A PH2 (+ inverses) ──► ota (CMFB)   │
  TRIM4..0 ─────────────────────────────────────────► trimdac ┘
  bias: constant-gm core, start-up, VCM = VDD/2, VCMI = VDD/4 ──► every block
- halsh_ctrl (sg13g2_stdcell): CLK RST_N TEST ─► SEL1,SEL0 BUSY
+ halsh_ctrl (sg13g2_stdcell): CLK RST_N TEST SCAN CHAN1,CHAN0 ─► SEL1,SEL0 CH1,CH0 BUSY
 ```
 
 | Block | File | Contents |
@@ -36,10 +38,10 @@ curves, written from the last whole sign-off run.
 | halsh_bias | spice/halsh_bias.spice | PMOS constant-gm core on rppd with start-up, OTA bias mirrors, trim unit bias VBT, rhigh divider for VCM and VCMI |
 | halsh_ota | spice/halsh_ota.spice | folded cascode, PMOS input pair, gain-boosted NMOS cascodes, two-pair switched-capacitor CMFB |
 | halsh_clkgen | spice/halsh_clkgen.spice | cross-coupled NAND non-overlap generator for PH1, PH1A and PH2 |
-| halsh_switches | spice/halsh_switches.spice | bootstrapped input switches, bottom-plate switches, hold and short switches, test multiplexer and SEL decode |
+| halsh_switches | spice/halsh_switches.spice | a pair of bootstrapped input switches for each of the four channels, bottom-plate switches, hold and short switches, test multiplexer, SEL and CH decode |
 | halsh_caps | spice/halsh_caps.spice | 2 × 8 sampling units in a common-centroid array with dummies, 2 pF differential output capacitor |
 | halsh_trimdac | spice/halsh_trimdac.spice | 31 PMOS unit sources in binary groups steered into the folding nodes |
-| halsh_ctrl | rtl/halsh_ctrl.sv | test sequencer in SystemVerilog for sg13g2_stdcell, TEST synchronised by two flip-flops |
+| halsh_ctrl | rtl/halsh_ctrl.sv | test sequencer and channel scan in SystemVerilog for sg13g2_stdcell, TEST and SCAN synchronised by two flip-flops |
 | halsh_model | model/halsh_model.sv | real-number model of the whole track-and-hold, for Icarus |
 
 halsh_core (switches, caps and OTA) and halsh_top (everything) are the two levels above the blocks.
@@ -51,16 +53,18 @@ Every block is drawn, and halsh_top is one drawn macro with its own routes, ring
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| INP, INN | input | differential input, 1 Vpp about VCM, from a 2 kΩ source each |
+| IN0P, IN0N ... IN3P, IN3N | input | four differential inputs, each 1 Vpp about VCM from a 2 kΩ source a side |
 | REFP, REFN | input | bench reference for the test mode, REFP - REFN = 0.4 V about VCM |
 | CLK | input | 1 MHz master clock, 50 % duty, high is track, low is hold |
 | SEL1, SEL0 | input | 00 input, 01 shorted input (both sides to VCM), 10 +reference, 11 -reference |
+| CH1, CH0 | input | channel sampled in the next track phase while SEL = 00, CH1 the MSB |
 | TRIM4..TRIM0 | input | offset trim code, TRIM4 the MSB. The output moves by (code - 15.5)·s |
 | OUTP, OUTN | output | held differential output, common mode VCM, for 2 pF a side |
 | VCM | output | VDD/2, decoupled on chip |
 
-The held value is valid 450 ns after CLK falls. SEL must be stable from 100 ns before CLK falls until
-PH1 has fallen, so change it on the rising CLK edge. TRIM = 16 is the code in force for every untrimmed
+The held value is valid 450 ns after CLK falls. SEL and CH must be stable from 100 ns before CLK falls
+until PH1 has fallen, so change them on the rising CLK edge. A channel's switches close only while PH1 is
+high, SEL = 00 and CH holds its number, so every channel is sampled at the same PH1A fall. TRIM = 16 is the code in force for every untrimmed
 reading.
 
 ### Pins of halsh_ctrl
@@ -70,11 +74,16 @@ reading.
 | CLK | input | the same 1 MHz clock, rising edge active |
 | RST_N | input | asynchronous reset, active low, returns SEL to 00 |
 | TEST | input | a rising edge starts the sequence: SEL 01, 10 and 11 for 8 samples each, then 00 |
+| SCAN | input | high steps CH 0, 1, 2, 3, 0, ... on every rising CLK edge, from the third edge after SCAN rises |
+| CHAN1, CHAN0 | input | channel that CH takes at each rising edge while SCAN is low |
 | SEL1, SEL0 | output | drive SEL1 and SEL0 of halsh_top, changed on CLK rising only |
+| CH1, CH0 | output | drive CH1 and CH0 of halsh_top, changed on CLK rising only, 0 after reset |
 | BUSY | output | high while the sequence runs |
 
 Hold TEST low while RST_N is low: a TEST already high at the release is seen as a rising edge and starts
-a sequence. doc/notes/halsh_ctrl.md gives the timing.
+a sequence. SCAN passes two flip-flops like TEST, and CH keeps stepping through a test sequence, whose
+inputs the macro ignores. CHAN has no synchroniser, so change it after a rising CLK edge and well before
+the next falling one. doc/notes/halsh_ctrl.md gives the timing.
 
 ## Getting started
 
@@ -117,12 +126,13 @@ the four corners on its extracted netlist.
 | halsh_bias | 7403 µm² (215.4 × 34.4 µm) | constant-gm pair and mirrors interdigitated with dummies, rppd serpentines with dummy ends, divider segments symmetric about the array's centre | core current 1.5 to 3.7 µA (bias_core) | [halsh_bias](doc/layout/halsh_bias.png) |
 | halsh_ota | 8245 µm² (63.8 × 129.2 µm) | input pair ABBAABBA with dummies, sinks and loads interdigitated in pairs, boost amplifiers and CMFB mirrored | DC gain at both swing edges at least 60 dB, hold loop phase margin at least 55° (ota_ac) | [halsh_ota](doc/layout/halsh_ota.png) |
 | halsh_clkgen | 451 µm² (46.8 × 9.6 µm) | one row of gates, PH1A and PH1 from their own drivers, each phase on its own track | PH1A lead and non-overlap gap 0.5 to 3 ns (clkgen_edges) | [halsh_clkgen](doc/layout/halsh_clkgen.png) |
-| halsh_switches | 7794 µm² (83.3 × 93.6 µm) | P and N sides mirrored, each boost capacitor beside its switch, bootstrap devices in isolated p-wells, summing-node trunks on either side of VSS | every terminal pair of every device at most 1.65 V (switches_stress) | [halsh_switches](doc/layout/halsh_switches.png) |
+| halsh_switches | 15053 µm² (90.6 × 166.2 µm) | P and N sides mirrored, four channels stacked with each boost capacitor beside its switch, bootstrap devices in isolated p-wells, summing-node trunks on either side of VSS | every terminal pair of every device at most 1.65 V (switches_stress) | [halsh_switches](doc/layout/halsh_switches.png) |
 | halsh_caps | 19053 µm² (150.5 × 126.6 µm) | 4 × 4 ABBA/BAAB array in a ring of 20 dummies, SUMP and SUMN point-symmetric over a VSS shield, output halves turned round | SUMP against SUMN at most 0.5 %, Cs at most 0.1 % (caps_ac) | [halsh_caps](doc/layout/halsh_caps.png) |
 | halsh_trimdac | 1628 µm² (38.6 × 42.2 µm) | 31 units in a 3 × 11 core, every binary group point-symmetric about the centre unit, dummy rows and ends | largest step error at most 10 % (trimdac_steps) | [halsh_trimdac](doc/layout/halsh_trimdac.png) |
-| halsh_top | 64943 µm² (313.1 × 207.4 µm) | the six blocks with their routes, SUMP and SUMN over a VSS plane, VSS and VDD rings, pins at the edges | phase coupling difference to SUMP and SUMN at most 50 aF (coupling), area at most 65000 µm², LEF | [halsh_top](doc/layout/halsh_top.png) |
+| halsh_top | 76800 µm² (320.4 × 239.7 µm) | the six blocks with their routes, SUMP and SUMN over a VSS plane, VSS and VDD rings, pins at the edges | phase coupling difference to SUMP and SUMN at most 50 aF (coupling), area at most 80000 µm² with four channels, LEF | [halsh_top](doc/layout/halsh_top.png) |
 
-The six blocks take 0.0446 mm², and the macro's outline 0.0649 mm² against the budget of 0.065 mm².
+The six blocks take 0.0518 mm², and the macro's outline 0.0768 mm² against the budget of 0.08 mm² with
+four channels (0.065 mm² with one).
 The areas are the CELL.area_um2 figures of the same CI run as the results below, and the sizes come
 from the macro's layout log.
 
@@ -132,8 +142,8 @@ the bias in a line below it with the clock generator over its left end and the t
 from each block's port trunks. SUMP and SUMN run in TopMetal2 over a TopMetal1 VSS plane from the
 switches to the array and from the array to the OTA, and no phase route runs beside or across them.
 The VSS ring is TopMetal1 and the VDD ring Metal5. The ports stand at the edges in the schematic's
-order: VDD, VSS, INP, INN, REFP, REFN and CLK on the left, SEL1, SEL0 and TRIM4 to TRIM0 below, and
-OUTP, OUTN and VCM on the right. doc/notes/halsh_top.md gives the floorplan, the routes and the
+order: VDD, VSS, IN0P to IN3N, REFP, REFN and CLK on the left, SEL1, SEL0, CH1, CH0 and TRIM4 to TRIM0
+below, and OUTP, OUTN and VCM on the right. doc/notes/halsh_top.md gives the floorplan, the routes and the
 failures met while drawing it.
 
 The whole circuit is simulated from the macro's extraction with capacitance only. `make extracted`
@@ -143,6 +153,11 @@ device of its own and the PSP model's cost grows with the instance count. The me
 build/merged and is named in signoff/halsh.toml as `extracted`. Inner nets of the flat extraction keep
 the schematic's names with / written as _, for example xdut.xcore_sump and xdut.xbias_rs, and PH1,
 PH1A and PH2 are labelled in the macro's top cell.
+
+The switches stack the four channels' bootstrapped switches over each other, each pair with its boost
+capacitors beside it, so the switches set the macro's height. Tracks of nets that do not overlap along a
+band share one height, and the channels' local trunks share columns, which keeps the cell at 15,053 µm²
+against 20,308 µm² with a track and a column for every net.
 
 The bootstrapped switch's main device, MN3 and MN8 share an isolated p-well on the boost capacitor's
 bottom plate X, and MN7 stands in a well on N1, which an inverter drives in track. The boosted gate then
@@ -302,6 +317,9 @@ the rebuilt macro. boost_plate_on_vss puts each boost capacitor's bottom plate o
 netlist and layout script, and model_agreement must fail on the rebuilt macro. ctrl_sel_on_falling_edge
 clocks SEL on the falling CLK edge, and logic_bench must fail. switches_no_substrate_ties, in the
 switches' own configuration, leaves out the substrate ties, and signoff's drc must report LU.b.
+channel3_decode_c1b gives channel 3's decode gate C1B in place of CH1 in the switches' netlist and
+layout script, so channel 3 closes with channel 1 and never on its own code, and scan_error must fail on
+the rebuilt macro.
 
 The design notes in doc/notes keep each design failure met so far with its cause and fix, and the
 failures met while drawing each cell, doc/design_review.rst keeps the reviews, and doc/crossings.md the

@@ -2,9 +2,10 @@
 
 halsh is a fully differential track-and-hold for IHP SG13G2. It sits between the programmable-gain
 stage and the 12-bit SAR ADC of a multichannel biopotential front end, and holds a 1 Vpp differential
-input at 1 MS/s for the ADC's capacitor DAC. It uses sg13_lv devices only, runs from one supply of
-1.08 to 1.32 V and from −20 to 85 °C, and has a test mode through which a production tester reads the
-offset and the gain and sets the offset trim.
+input at 1 MS/s for the ADC's capacitor DAC. Four differential input channels share the hold stage, and
+a channel code on pins chooses the one sampled in each track phase. It uses sg13_lv devices only, runs
+from one supply of 1.08 to 1.32 V and from −20 to 85 °C, and has a test mode through which a production
+tester reads the offset and the gain and sets the offset trim.
 
 Each side samples onto 2.52 pF of cap_cmim by bottom-plate sampling. The summing-node switch opens on an
 advanced phase (PH1A) before the bootstrapped input switch, so the sample instant does not depend on the
@@ -17,15 +18,16 @@ $run_line
 ## Block diagram
 
 ```
- INP,INN ─2k─┐                                               ┌─ OUTP ─ 2 pF (ADC)
- REFP,REFN ──┤ switches   SIGP,SIGN ┌──────┐ SUMP,SUMN ┌─────┴────┐
- VCM ────────┤ bootstrap ───────────┤ caps ├───────────┤ ota+cmfb │  2 pF OUTP–OUTN (in caps)
- SEL1,SEL0 ──┤ test mux  ◄── OUTP,N └──────┘           └─────┬────┘
+ IN0P..IN3N ─2k─┐                                            ┌─ OUTP ─ 2 pF (ADC)
+ REFP,REFN ─────┤ switches  SIGP,SIGN ┌──────┐ SUMP,SUMN ┌─────┴────┐
+ VCM ───────────┤ 4 × boot ───────────┤ caps ├───────────┤ ota+cmfb │  2 pF OUTP–OUTN (in caps)
+ SEL1,SEL0 ─────┤ test mux ◄── OUTP,N └──────┘           └─────┬────┘
+ CH1,CH0 ───────┘
              └──▲──────┘                        FOLDP,FOLDN ▲ └─ OUTN ─ 2 pF (ADC)
  CLK ─► clkgen ─┘ PH1 PH1A PH2 (+ inverses) ──► ota (CMFB)   │
  TRIM4..0 ─────────────────────────────────────────► trimdac ┘
  bias: constant-gm core, start-up, VCM = VDD/2, VCMI = VDD/4 ──► every block
- halsh_ctrl (sg13g2_stdcell): CLK RST_N TEST ─► SEL1,SEL0 BUSY
+ halsh_ctrl (sg13g2_stdcell): CLK RST_N TEST SCAN CHAN1,CHAN0 ─► SEL1,SEL0 CH1,CH0 BUSY
 ```
 
 | Block | Contents |
@@ -33,7 +35,7 @@ $run_line
 | halsh_bias | constant-gm core on an rppd resistor with a start-up branch, cascode and trim biases, VCM and VCMI divider |
 | halsh_ota | folded cascode with a PMOS input pair, gain-boosted NMOS cascodes, two-pair switched-capacitor CMFB |
 | halsh_clkgen | non-overlapping PH1, PH1A and PH2 with their inverses from CLK |
-| halsh_switches | bootstrapped input switches, bottom-plate switches, hold switches, output short, test multiplexer |
+| halsh_switches | four pairs of bootstrapped input switches with their channel decode, bottom-plate switches, hold switches, output short, test multiplexer |
 | halsh_caps | 4 × 4 common-centroid cap_cmim sampling array with a dummy ring, 2 pF output capacitor between OUTP and OUTN |
 | halsh_trimdac | 31 PMOS unit sources in binary groups, steered between FOLDP and FOLDN |
 | halsh_ctrl | production test sequencer in standard cells |
@@ -43,22 +45,27 @@ $run_line
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| INP, INN | input | differential input, 1 Vpp about VCM, from a 2 kΩ source each |
+| IN0P, IN0N ... IN3P, IN3N | input | four differential inputs, each 1 Vpp about VCM from a 2 kΩ source a side |
 | REFP, REFN | input | test reference, REFP − REFN = 0.4 V about VCM |
 | CLK | input | 1 MHz master clock, 50 % duty, high is track, low is hold |
 | SEL1, SEL0 | input | 00 input, 01 shorted input (both sides to VCM), 10 +reference, 11 −reference |
+| CH1, CH0 | input | channel sampled in the next track phase while SEL = 00, CH1 the MSB |
 | TRIM4..TRIM0 | input | offset trim code, TRIM4 the MSB |
 | OUTP, OUTN | output | held differential output, common mode VCM, for 2 pF a side |
 | VCM | output | VDD/2, decoupled on chip |
 
-The controller halsh_ctrl is a separate standard-cell block. Its SEL outputs drive SEL1 and SEL0.
+The controller halsh_ctrl is a separate standard-cell block. Its SEL and CH outputs drive SEL1, SEL0,
+CH1 and CH0.
 
 | Pin | Direction | Description |
 |---|---|---|
 | CLK | input | the same 1 MHz clock, rising edge active |
 | RST_N | input | asynchronous reset, active low |
 | TEST | input | a rising edge starts the test sequence |
+| SCAN | input | high steps CH through the four channels, one each period |
+| CHAN1, CHAN0 | input | channel given to CH while SCAN is low |
 | SEL1, SEL0 | output | input selection for halsh_top |
+| CH1, CH0 | output | channel code for halsh_top |
 | BUSY | output | high while the sequence runs |
 
 ## Timing
@@ -69,8 +76,9 @@ The controller halsh_ctrl is a separate standard-cell block. Its SEL outputs dri
 | PH1A | track | falls 0.5 to 3 ns before PH1, which is the sample instant |
 | PH2 | hold | rises 0.5 to 3 ns after PH1 falls, falls before PH1 and PH1A rise |
 
-The held value is valid 450 ns after CLK falls, 50 ns before the next track starts. SEL must be stable
-from 100 ns before CLK falls until PH1 has fallen, so the controller changes it on CLK rising only.
+The held value is valid 450 ns after CLK falls, 50 ns before the next track starts. SEL and CH must be
+stable from 100 ns before CLK falls until PH1 has fallen, so the controller changes them on CLK rising
+only.
 
 The output moves by (code − 15.5)·s with the trim code, where s is the trim step, so no code gives
 exactly zero. The test sequence holds TRIM at 16 while it runs.
@@ -90,12 +98,28 @@ that the trim procedure returned. Each mismatch sample gives:
 
 $testmode_table
 
+## Four channels
+
+A channel's pair of bootstrapped switches closes only while PH1 is high, SEL = 00 and CH holds its
+number, so every channel sees the same sample instant, the PH1A fall. With SCAN high, synchronised by two
+flip-flops, halsh_ctrl steps CH 0, 1, 2, 3, 0, … on every rising CLK edge, so each channel is sampled at
+250 kS/s. With SCAN low, CH takes CHAN at each rising edge. CHAN has no synchroniser, so change it after
+a rising CLK edge and well before the next falling one. A test sequence takes precedence, because the
+inputs are disconnected while SEL is not 00.
+
+The scan bench drives CH as the scan mode does and runs three passes in one deck at tt, slow_hot and
+fast_hot. Channel 0 is held at 0 V and then at −0.5 V while channels 1 to 3 step between full-scale
+levels, and crosstalk is the largest deviation of channel 0's held values from their mean. scan_error
+compares every held value of channels 1 to 3 with its own input at the sample instant. In the last pass
+CH stays at 0 and each off channel's pin stands 0.6 V from the sampled side, and off_input_current is the
+largest mean current into such a pin over the last 300 ns of a track or a hold.
+
 ## Model
 
 model/halsh_model.sv is a real-number model for Icarus. At each PH1A fall it holds
-G·v_in(t − t_a) + V_os + (code − 15.5)·s + a2·v_in² + a3·v_in³, then slews and settles toward that value
-in hold, and can add seeded kT/C noise of variance 2kT/(β·Cs). It also counts every SEL change between
-100 ns before a CLK fall and the PH1 fall. The model bench takes each parameter from runs of the
+G·v_in(t − t_a) + V_os + (code − 15.5)·s + a2·v_in² + a3·v_in³ of the channel that SEL and CH select,
+then slews and settles toward that value in hold, and can add seeded kT/C noise of variance 2kT/(β·Cs).
+It also counts every SEL or CH change between 100 ns before a CLK fall and the PH1 fall. The model bench takes each parameter from runs of the
 extracted macro at tt and compares the model with the transistors on the sfdr bench's stimulus:
 
 $model_table

@@ -6,9 +6,9 @@ At each CLK fall the model takes the source selected by SEL at the sample instan
 
     held = GAIN·v + OFFSET + (code − 15.5)·STEP + A2·v² + A3·v³ + n
 
-where v is the input (SEL = 00), zero (01), +vref (10) or −vref (11), code is TRIM, and n is a Gaussian sample of variance 2kT/(BETA·CS) when NOISE = 1. The output is 0 while CLK is high, as the output short holds it. When PH2 rises, the output slews at SLEW toward the held value until it is within SLEW·TAU of it, and then settles exponentially with TAU. The held value is read 450 ns after the CLK fall.
+where v is the input of the channel in CH (SEL = 00), zero (01), +vref (10) or −vref (11), code is TRIM, and n is a Gaussian sample of variance 2kT/(BETA·CS) when NOISE = 1. The output is 0 while CLK is high, as the output short holds it. When PH2 rises, the output slews at SLEW toward the held value until it is within SLEW·TAU of it, and then settles exponentially with TAU. The held value is read 450 ns after the CLK fall.
 
-The input is interpolated from the (time, value) points that arrive on vin, so you must drive vin on a grid fine enough for linear interpolation (0.1 ns in the comparison, 1 ns in the long record). At most 4096 points are kept, which covers the few nanoseconds that the model looks back.
+Each input is interpolated from the (time, value) points that arrive on it, so you must drive a changing input on a grid fine enough for linear interpolation (0.1 ns in the comparison, 1 ns in the long record). A constant input needs only its one value. At most 4096 points are kept for each input, which covers the few nanoseconds that the model looks back. The four inputs are separate real ports, vin0 to vin3, one for each input pair of halsh_top.
 
 ## Ports
 
@@ -16,12 +16,13 @@ The input is interpolated from the (time, value) points that arrive on vin, so y
 |---|---|---|
 | clk | logic | master clock, track while high, sample at its fall |
 | sel[1:0] | logic | 00 input, 01 shorted input, 10 +reference, 11 −reference |
+| ch[1:0] | logic | channel held when SEL is 00 (CH1, CH0 of halsh_top) |
 | trim[4:0] | logic | offset-trim code |
-| vin | real | differential input at the source (INP − INN), V |
+| vin0 to vin3 | real | differential input of each channel at its source (IN0P − IN0N and so on), V |
 | vref | real | bench reference REFP − REFN, V (0.4 V) |
 | vout | real | differential output OUTP − OUTN, V |
 
-The integer sel_violations counts every change of SEL from a known value between 100 ns before a CLK fall and the PH1 fall after it, and each one is reported with $error. A logic bench reads it as halsh_model.sel_violations. An unknown SEL or TRIM at the sample instant is also reported with $error.
+The integer sel_violations counts every change of SEL from a known value between 100 ns before a CLK fall and the PH1 fall after it, and each one is reported with $error. The integer ch_violations counts the changes of CH in the same window, whatever SEL is, because the controller must keep both out of it. A logic bench reads them as halsh_model.sel_violations and halsh_model.ch_violations. An unknown SEL or TRIM at the sample instant is also reported with $error, and so is an unknown CH when SEL is 00.
 
 ## Parameters
 
@@ -60,7 +61,9 @@ benches/model.py is a command bench that runs at tt only, because the specificat
 | model_sine | the model on the same sine, noise off, input on a 0.1 ns grid |
 | model_long | 4096 held values at bin 1919 (468.51 kHz), noise on, input on a 1 ns grid |
 
-The bench prints rms_error_mv (rms of model minus transistor held values over the 32 samples), max_error_mv, sfdr_4096_db (halsh.spectrum.sfdr_db of the long record), transistor_sfdr_db, and each parameter. The fits and the comparison are in python/halsh/model.py, with tests in tests/test_model.py. A 1 ns shift of a 469 kHz, 0.5 V amplitude record must read 1.04 mV rms, and a garbled, short or missing record must fail.
+The transistor runs sample channel 0, and the model testbench (model/halsh_model_tb.sv) drives the sine into vin0 with CH at 0 and holds vin1 to vin3 at 0 V.
+
+The bench prints rms_error_mv (rms of model minus transistor held values over the 32 samples), max_error_mv, sfdr_4096_db (halsh.spectrum.sfdr_db of the long record), transistor_sfdr_db, and each parameter. The fits and the comparison are in python/halsh/model.py, with tests in tests/test_model.py. A 1 ns shift of a 469 kHz, 0.5 V amplitude record must read 1.04 mV rms, and a garbled, short or missing record must fail. The tests also run the model in Icarus: it must follow its equation on a sine, count SEL and CH changes in the window, and hold each channel's own ramp 6 ns before the CLK fall as CH steps through the four channels.
 
 ## Results
 
@@ -76,6 +79,8 @@ From `signoff sim signoff/halsh.toml model --corner tt`, folder build/signoff/mo
 
 ngspice took 536 s of analysis time (parameters 161 s, sine_1 and sine_2 134 s each, holdpoint 106 s), and Icarus about 17 s. A single sine run of 32 values took 234 s and gave the same rms_error_mv, with transistor_sfdr_db 103.04.
 
+These figures come from the single-input model, and the model bench has not been run again since the model gained its four inputs. With the same parameters, noise on and the sine on a 1 ns grid, 512 held values of the four-input model and testbench are identical, to the last digit, to those of the single-input model and its testbench at commit adc739d. That Icarus run took 2.3 s against 1.4 s, because every input point now goes into a history of its own input.
+
 Almost all of the error is in phase with the input. The 2 kΩ source and the sampling network form a low-pass of about 7 ns, which delays the input and also lowers its amplitude by (ωτ)²/2, about 2.1e-4 at 469 kHz. The model's pure delay represents the first and not the second, so the model reads about 125 µV high at the peaks. What is left after the in-phase and quadrature parts are taken out is 1.6 µV rms.
 
 The static fit is taken from values read 450 ns into the hold, so it already holds any settling residue at that instant, and the model adds its own residue on top. At tt that residue is below 1 nV. A design that settled late would see it counted twice.
@@ -84,6 +89,7 @@ The static fit is taken from values read 450 ns into the hold, so it already hol
 
 - Slew rate. The first fit took the steepest 2 ns of each hold and read 21.7 V/µs. That is the jump of about 35 mV as PH2 closes the hold switches and the sampling capacitors share charge with the output load. The slew is now the mean slope from 20 to 60 % of the way to the final value, 5.2 V/µs, and the model's output then follows the transistors' within about 35 mV during the slew.
 - Unknown check in Icarus. `$isunknown({sel, trim})` on the concatenation was true for known values in Icarus 13, and every sample raised an error. The model tests each vector on its own.
+- Settling residue in the channel test. The first version of the test that steps CH read each held value 4 nV from its ramp, because with the default TAU a 0.7 V step is not within 1 nV 450 ns into the hold. The test sets TAU to 5 ns, so it checks the channel and the sample instant alone.
 
 ## Planted fault
 
