@@ -6,7 +6,8 @@ locked limits and the plan and working concrete cases through them by hand. A se
 the plan added one case on the trim-step measurement, and a reading of the plan for the controller,
 the model and the test mode added cases I1 and I5. After the first whole circuit, a review of its
 netlists, benches and waveforms added cases Q1 to Q6. A review of the drawn core added D1 to D3,
-and a review of the plan for the drawn macro, four channels and power-down added P1 to P5. The table keeps each fault that held, the
+and a review of the plan for the drawn macro, four channels and power-down added P1 to P5. Building
+the four channels added C1 to C4. The table keeps each fault that held, the
 fix that the design or its benches carry, and the test or run that covers it. Where the covering
 part is not built yet, the case stands on the pending list (signoff/pending).
 
@@ -222,8 +223,9 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        0.061 nA at slow_hot (switches_stress on the extracted layout), and the held error at
        fast_hot in switches_tran from 1.02 to 0.47 mV.
      - switches_stress prints hold_input_na at every corner, and the switches' notes give the
-       figures before and after. The scan bench, which shows the junctions of the off channels,
-       comes with the four channels and is not built yet.
+       figures before and after. The scan bench shows the junctions of the off channels on the
+       extracted macro in the whole CI run that the README names: off_input_current 0.055, 0.065 and 3.47 nA and
+       crosstalk 0.00074, 0.00075 and 0.00058 mV at tt, slow_hot and fast_hot (limits 10 nA and 0.12 mV).
    * - P2
      - Under a layout fault a bench reaches only the nets labelled in the macro's top cell. The trim
        bench saves v(xdut.ph1a), and the model bench saves PH1A, PH1 and PH2, so a planted fault that
@@ -246,8 +248,15 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        run ends 10 ns after its last read instead of 100 ns, 3 to 4 % of its time points, with every
        printed figure unchanged. No lead-in period can go: the first settled read is at 2.95 µs at
        slow_cold, and the snapshot at 2.75 µs is not earlier than the start-up allows.
-     - The README's CPU table from each whole run. The scan and power-down benches come with the
-       next two issues.
+       With four channels the merged extraction holds 387 MOS devices, and the first whole run took
+       214.8 CPU minutes on a machine that other runs shared. The offset, hold, gain, trim, droop,
+       startup and scan benches now take steps of at most 5 ns, which halves their time points and
+       moves no printed figure by more than 1 µV (at tt: hold 1.67491 against 1.67557 mV, trim step
+       0.496079 against 0.49609 mV, scan error 0.6559 against 0.6549 mV, the offset bench's figures
+       within 0.2 µV and the same codes). The scan bench runs its three passes in one deck with one
+       power-up, at tt, slow_hot and fast_hot only. The settle, sfdr and model benches keep 1 ns steps.
+     - The README's CPU table from each whole run: 174.8 CPU minutes with four channels. The
+       power-down bench is not built yet.
    * - P4
      - The three drawn cells in a row already spanned 322.8 x 127.2 µm, so the 0.06 mm² target
        was out of reach.
@@ -255,8 +264,9 @@ part is not built yet, the case stands on the pending list (signoff/pending).
      - A two-dimensional floorplan: the switches, the array and the OTA in a row over a routing
        channel, the bias in a line below it with the clock generator over its left end and the trim
        DAC beside it, rings 4.5 µm wide, and a budget of 0.065 mm² with one channel.
-     - The goal halsh_top.area_um2 of ``signoff run signoff/halsh_top.toml``: 64,943 µm². The three
-       earlier cells were not compacted.
+     - The goal halsh_top.area_um2 of ``signoff run signoff/halsh_top.toml``: 64,943 µm² with one
+       channel, and 76,800 µm² with four against a budget of 80,000 µm². The three earlier cells
+       were not compacted.
    * - P5
      - A 2 % gradient across the trim groups could break the 0.8 mV step: +2 % on the 16-unit group
        and -2 % on the others give 1.62 units from code 15 to 16, 0.84 mV at slow_hot.
@@ -267,3 +277,42 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        by 10 %: at most 0.065 unit, against 0.4.
      - ``make layout`` fails if the carry error reaches 0.4 unit. The printed figures stand in the
        trim DAC's notes.
+   * - C1
+     - With four channels the function row at tt rose from 0.90 to 1.67 mV on the extracted macro,
+       while the schematic stayed at 0.51 mV. The bench compares each held value with the input at
+       the pins at the PH1A fall, and at that instant the falling PH1A kicks the pins through the
+       summing node, the capacitor and the closed switch, in the third period at tt by 0.26 mV
+       differential with one channel and by 1.05 mV with four. SIG follows the pins within 0.03 mV up to 1 ns before the edge, and
+       the charge on the capacitors at the read matches the one-channel macro within 0.07 mV, so the
+       sample itself did not move.
+     - Degrades margin (function, as measured)
+     - None. The row's definition stays, and the kick is left in the figure.
+     - function and function_tt on the extracted macro; the switches' notes.
+   * - C2
+     - Drawn with a Metal3 track for every net of a band and a Metal4 column for every side trunk,
+       the four-channel switches stood 242 µm tall (20,308 µm²), because the channel decode's
+       band held 37 nets, and the macro would have passed the 0.08 mm² budget.
+     - Breaks the area budget
+     - Nets that do not overlap along a band share a track, and side trunks whose bands lie two
+       apart share a column: 15,053 µm², and 76,800 µm² for the macro. Shared tracks left short
+       gate straps under the Metal2 area rule, so a short strap runs on past its track.
+     - DRC and LVS of ``signoff run signoff/halsh_switches.toml`` and ``signoff/halsh_top.toml``; the
+       goal halsh_top.area_um2.
+   * - C3
+     - A channel's NAND4 has three floating stack nodes, which SEL and CH edges pull below VSS while
+       PH1 is low. On the schematic at fast_hot XMN1 of channel 2's gate reaches 1.630 V from drain
+       to source when SEL steps from 00 to 01, 20 mV inside the 1.65 V limit.
+     - Degrades margin (device voltage)
+     - None needed on the drawn cell, where the worst pair is XMN1 of the SEL = 01 gate at 1.574 V.
+       switches_stress puts breakpoints over every SEL and CH edge, because its default steps read
+       the dip 25 mV low.
+     - device_voltage of ``signoff run signoff/halsh_switches.toml`` at the four corners.
+   * - C4
+     - CHAN has no synchroniser and goes straight into CH with SCAN low. A CHAN changed near a CLK
+       fall would move CH inside the window around the sample instant, and a change caught by the
+       rising edge half-way could show a mix of old and new bits for one sample.
+     - Degrades integration
+     - CHAN must change in track after a rising CLK edge, which the README and the controller's
+       notes state and the flow's constraints time as an input launched up to 2 ns after CLK
+       rises.
+     - The logic bench's CH window checks on the RTL and the gates, and the flow's slack rows.

@@ -259,25 +259,39 @@ def area_table(areas):
     return "\n".join(lines)
 
 
+def tally(logs):
+    """ngspice's CPU seconds and time points over some logs, and whether any of them ran ngspice."""
+    cpu = points = 0.0
+    spice = False
+    for log in logs:
+        text = log.read_text(errors="replace")
+        times = [float(value) for value in CPU.findall(text)]
+        spice = spice or bool(times)
+        cpu += sum(times)
+        points += sum(int(value) for value in POINTS.findall(text))
+    return cpu, points, spice
+
+
 def cost(run):
+    """Each bench's ngspice cost over its runs, then each planted fault's reruns."""
     lines = ["| Bench | Runs | CPU seconds | Time points |", "|---|---|---|---|"]
-    total_cpu = 0.0
+    entries = []
     for bench in sorted(path for path in (run / "spec").iterdir() if path.is_dir()):
         runs = sorted(path for path in bench.iterdir() if path.is_dir())
-        cpu = points = 0.0
-        spice = False
-        for folder in runs:
-            for log in folder.glob("*.log"):
-                text = log.read_text(errors="replace")
-                times = [float(value) for value in CPU.findall(text)]
-                spice = spice or bool(times)
-                cpu += sum(times)
-                points += sum(int(value) for value in POINTS.findall(text))
+        entries.append((bench.name, len(runs), tally(log for folder in runs for log in folder.glob("*.log"))))
+    faults = run / "faults"
+    if faults.is_dir():
+        for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
+            runs = sorted(path for path in (fault / "run" / "spec").glob("*/*") if path.is_dir())
+            entries.append((f"fault {fault.name}", len(runs),
+                            tally(log for folder in runs for log in folder.glob("*.log"))))
+    total_cpu = 0.0
+    for name, count, (cpu, points, spice) in entries:
         total_cpu += cpu
         if spice:
-            lines.append(f"| {bench.name} | {len(runs)} | {cpu:.0f} | {points:.0f} |")
+            lines.append(f"| {name} | {count} | {cpu:.0f} | {points:.0f} |")
         else:
-            lines.append(f"| {bench.name} | {len(runs)} | no ngspice run | |")
+            lines.append(f"| {name} | {count} | no ngspice run | |")
     lines.append(f"| all | | {total_cpu:.0f} ({total_cpu / 60:.1f} minutes) | |")
     return "\n".join(lines)
 

@@ -126,7 +126,7 @@ the four corners on its extracted netlist.
 | halsh_bias | 7403 µm² (215.4 × 34.4 µm) | constant-gm pair and mirrors interdigitated with dummies, rppd serpentines with dummy ends, divider segments symmetric about the array's centre | core current 1.5 to 3.7 µA (bias_core) | [halsh_bias](doc/layout/halsh_bias.png) |
 | halsh_ota | 8245 µm² (63.8 × 129.2 µm) | input pair ABBAABBA with dummies, sinks and loads interdigitated in pairs, boost amplifiers and CMFB mirrored | DC gain at both swing edges at least 60 dB, hold loop phase margin at least 55° (ota_ac) | [halsh_ota](doc/layout/halsh_ota.png) |
 | halsh_clkgen | 451 µm² (46.8 × 9.6 µm) | one row of gates, PH1A and PH1 from their own drivers, each phase on its own track | PH1A lead and non-overlap gap 0.5 to 3 ns (clkgen_edges) | [halsh_clkgen](doc/layout/halsh_clkgen.png) |
-| halsh_switches | 15053 µm² (90.6 × 166.2 µm) | P and N sides mirrored, four channels stacked with each boost capacitor beside its switch, bootstrap devices in isolated p-wells, summing-node trunks on either side of VSS | every terminal pair of every device at most 1.65 V (switches_stress) | [halsh_switches](doc/layout/halsh_switches.png) |
+| halsh_switches | 15053 µm² (90.6 × 166.1 µm) | P and N sides mirrored, four channels stacked with each boost capacitor beside its switch, bootstrap devices in isolated p-wells, summing-node trunks on either side of VSS | every terminal pair of every device at most 1.65 V (switches_stress) | [halsh_switches](doc/layout/halsh_switches.png) |
 | halsh_caps | 19053 µm² (150.5 × 126.6 µm) | 4 × 4 ABBA/BAAB array in a ring of 20 dummies, SUMP and SUMN point-symmetric over a VSS shield, output halves turned round | SUMP against SUMN at most 0.5 %, Cs at most 0.1 % (caps_ac) | [halsh_caps](doc/layout/halsh_caps.png) |
 | halsh_trimdac | 1628 µm² (38.6 × 42.2 µm) | 31 units in a 3 × 11 core, every binary group point-symmetric about the centre unit, dummy rows and ends | largest step error at most 10 % (trimdac_steps) | [halsh_trimdac](doc/layout/halsh_trimdac.png) |
 | halsh_top | 76800 µm² (320.4 × 239.7 µm) | the six blocks with their routes, SUMP and SUMN over a VSS plane, VSS and VDD rings, pins at the edges | phase coupling difference to SUMP and SUMN at most 50 aF (coupling), area at most 80000 µm² with four channels, LEF | [halsh_top](doc/layout/halsh_top.png) |
@@ -168,9 +168,9 @@ device stay reverse-biased while it is off.
 ## Results
 
 The figures below come from the whole `signoff run signoff/halsh.toml` of one `.ci/run` on a fresh
-clone at commit f71dd3e, with an empty HOME, on this machine with 8 cores. That CI run took 897 s of
+clone at commit ba0a012, with an empty HOME, on this machine with 8 cores. That CI run took 1707 s of
 wall time, with the seven drawn cells' own sign-off runs beside the whole circuit, and every
-configuration ended SIGNOFF PASS: every row met, and all three planted faults of the whole circuit
+configuration ended SIGNOFF PASS: every row met, and all four planted faults of the whole circuit
 caught on the rebuilt macro. The
 [datasheet](doc/datasheet.md) was written from the same run by `make datasheet`, and
 `tools/datasheet.py --tables` writes the tables here from the run's report and logs.
@@ -192,24 +192,27 @@ parameters the model bench takes from runs of the extracted macro at tt.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Unit | View | Result |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≤ 5 | 0.9004 |  |  |  | mV | extracted macro | met |
-| function | ≤ 5 | 0.9004 | 1.028 | 1.072 | 0.8898 | mV | extracted macro | met |
-| testmode_tt | ≤ 1 | 0.1168 |  |  |  | mV | extracted macro | met |
+| function_tt | ≤ 5 | 1.676 |  |  |  | mV | extracted macro | met |
+| function | ≤ 5 | 1.676 | 1.704 | 1.744 | 1.769 | mV | extracted macro | met |
+| testmode_tt | ≤ 1 | 0.2066 |  |  |  | mV | extracted macro | met |
 | startup | ≤ 10 | 1.95 | 2.95 | 1.95 | 0.9505 | µs | extracted macro | met |
-| pm_hold | ≥ 55 | 86.86 | 86.5 | 86.54 | 86.69 | ° | extracted macro | met |
-| pm_cm | ≥ 55 | 83.36 | 76.98 | 79.51 | 85.26 | ° | extracted macro | met |
-| settling | ≤ 400 | 153.7 | 229.4 | 189 | 134.5 | ns | extracted macro | met |
-| sfdr | ≥ 66 | 103.9 | 96.69 | 91.49 | 100.5 | dB | extracted macro | met |
-| noise | ≤ 150 | 114.1 | 111.1 | 111.1 | 119 | µV | extracted macro | met |
-| offset_trimmed | ≤ 1 | 0.256 | 0.2087 | 0.3345 | 0.2282 | mV | extracted macro | met |
-| offset_untrimmed | printed | 1.438 | 1.406 | 1.382 | 1.453 | mV | extracted macro | measured (stretch) |
-| trim_step | ≤ 0.8 | 0.4961 | 0.4966 | 0.5281 | 0.5037 | mV | extracted macro | met |
-| gain_error | ≤ 0.25 | 0.001568 | 0.003422 | 0.02194 | 0.004078 | % | extracted macro | met |
-| supply_current | ≤ 550 | 134.9 |  |  |  | uA | extracted macro | met |
-| model_agreement | ≤ 0.4 | 0.08751 |  |  |  | mV | model | met |
+| pm_hold | ≥ 55 | 86.83 | 86.42 | 86.48 | 86.67 | ° | extracted macro | met |
+| pm_cm | ≥ 55 | 83.46 | 77.23 | 79.7 | 85.33 | ° | extracted macro | met |
+| settling | ≤ 400 | 149.1 | 232.4 | 186.4 | 135.3 | ns | extracted macro | met |
+| sfdr | ≥ 66 | 104 | 96.43 | 91.12 | 100.4 | dB | extracted macro | met |
+| noise | ≤ 150 | 114 | 111 | 111 | 118.8 | µV | extracted macro | met |
+| offset_trimmed | ≤ 1 | 0.2669 | 0.2664 | 0.4492 | 0.2385 | mV | extracted macro | met |
+| offset_untrimmed | printed | 1.773 | 1.868 | 1.616 | 1.635 | mV | extracted macro | measured (stretch) |
+| trim_step | ≤ 0.8 | 0.4961 | 0.4965 | 0.528 | 0.5035 | mV | extracted macro | met |
+| gain_error | ≤ 0.25 | 0.009512 | 0.01111 | 0.03001 | 0.01304 | % | extracted macro | met |
+| supply_current | ≤ 550 | 135.4 |  |  |  | uA | extracted macro | met |
+| model_agreement | ≤ 0.4 | 0.08841 |  |  |  | mV | model | met |
 | model_sfdr | ≥ 72 | 99.65 |  |  |  | dB | model | met (stretch) |
-| droop | ≤ 50 | 0.2439 | 1.466 | 1.466 | 1.653 | µV | extracted macro | met (stretch) |
-| pm_boost | ≥ 55 | 59.93 | 61.75 | 61.78 | 56.9 | ° | extracted macro | met |
+| droop | ≤ 50 | 0.4418 | 2.022 | 2.022 | 2.05 | µV | extracted macro | met (stretch) |
+| pm_boost | ≥ 55 | 59.92 | 61.73 | 61.77 | 56.89 | ° | extracted macro | met |
+| crosstalk | ≤ 0.12 | 0.0007429 |  | 0.0007531 | 0.0005826 | mV | extracted macro | met |
+| scan_error | ≤ 5 | 0.6549 |  | 0.7159 | 0.7231 | mV | extracted macro | met |
+| off_input_current | ≤ 10 | 0.05476 |  | 0.06525 | 3.471 | nA | extracted macro | met |
 
 The controller's rows come from the logic bench, which runs the RTL and the gates that it synthesises
 in Icarus around the model, and from the flow bench, which takes halsh_ctrl through the kit's stock
@@ -221,19 +224,38 @@ OpenROAD flow and times the routed design at the slow and fast Liberty corners w
 | logic_bench | ≤ 0 | 0 |  | RTL and gates in Icarus | met |
 | logic_reset | ≤ 0 | 0 |  | RTL and gates in Icarus | met |
 | flow_violations | ≤ 0 | 0 |  | routed controller | met |
-| flow_setup_slow | ≥ 0 | 6.928 | ns | routed controller | met |
-| flow_hold_slow | ≥ 0 | 0.3005 | ns | routed controller | met |
-| flow_setup_fast | ≥ 0 | 7.549 | ns | routed controller | met |
-| flow_hold_fast | ≥ 0 | 0.1266 | ns | routed controller | met |
+| flow_setup_slow | ≥ 0 | 6.682 | ns | routed controller | met |
+| flow_hold_slow | ≥ 0 | 0.29 | ns | routed controller | met |
+| flow_setup_fast | ≥ 0 | 7.445 | ns | routed controller | met |
+| flow_hold_fast | ≥ 0 | 0.1217 | ns | routed controller | met |
 
 The testmode bench runs the production sequence on the whole transistor circuit at tt with the
 controller's RTL acting during the run through d_cosim, passes the 24 held readings to the trim
 procedure and holds shorted samples with the code that it returns. Over its two mismatch samples it set
-codes 13 and 16, read a gain of 0.99959 and 0.99960, and left 0.12 and 0.08 mV of offset. The widest
-spread of a group's 8 readings is 0.0078 mV, so SEL settles well before each sample instant
+codes 13 and 18, read a gain of 0.99971 and 0.99969, and left 0.18 and 0.21 mV of offset. The widest
+spread of a group's 8 readings is 0.0064 mV, so SEL settles well before each sample instant
 (doc/notes/testmode.md). The model bench reads 0.088 mV rms between the model and the transistors over the 32-sample record,
 almost all of it the input RC's amplitude loss at 469 kHz, which the model's pure delay does not
 represent (doc/notes/model.md).
+
+The function rows rose from 0.90 mV at tt with one channel to 1.68 mV with four. The bench compares each
+held value with the input at the pins at the PH1A fall, and the falling PH1A now kicks the pins by about
+1 mV differential at that instant, while the held value still matches the input a nanosecond before the
+edge (doc/design_review.rst, C1).
+
+Three rows of the project's own judge the four channels, from the scan bench at tt, slow_hot and
+fast_hot. It drives CH as the controller's scan mode does, one step 3 ns after each rising CLK edge, and
+runs three passes in one deck of 27 periods. In the first, channel 0 is held at 0 V while channels 1 to 3
+step between +0.5 and -0.5 V, each following a channel at the opposite full scale. In the second, channel
+0 stands at -0.5 V about VCM - 25 mV and the others at +0.5 V about VCM + 25 mV. crosstalk is the largest
+deviation of channel 0's held values from their mean in a pass, and scan_error the largest difference
+between a held value of channels 1 to 3 and its own input at its sample instant. In the third pass CH
+stays at 0, every off channel's plus pin stands at VCM + 0.3 V against channel 0's plus pin at
+VCM - 0.3 V (and the minus pins the other way), and off_input_current is the largest mean current into
+an off pin over the last 300 ns of a track or a hold. slow_cold is left out, because junction leakage
+is largest hot and the bootstrapped switches are weaker hot than cold, while a channel's memory depends
+on track settling, which the 2 kΩ source sets. The bench is free of noise, so channel 0's held values
+move by less than a microvolt, and the off-pin current is the off main devices' drain leakage.
 
 pm_boost is a row of the project's own in signoff/halsh.toml: the phase margin of the worse gain-boost
 loop, each broken at its cascode gate. The stability bench also prints the hold loop's DC gain at
@@ -255,11 +277,11 @@ adjacent steps, so that one group that is too strong shows at its carry.
 ### Switch on-resistance at slow_cold
 
 From `make switches` (the switches_ron testbench on the schematic at ss, -20 °C, 1.08 V), run on the
-netlist with the main device's well on X.
+netlist with the main device's well on X. The four-channel schematic gives the same figures on channel 0.
 
 | Switch | Signal range | Worst on-resistance | Budget |
 |---|---|---|---|
-| Bootstrapped input (INP, INN) | 0.22 to 0.86 V | 102 Ω (spread 1.2 %) | 300 Ω |
+| Bootstrapped input (IN0P, IN0N) | 0.22 to 0.86 V | 102 Ω (spread 1.2 %) | 300 Ω |
 | Hold switch, NMOS 10/0.5 with PMOS 20/0.3 | 0.29 to 0.79 V | 683 Ω | 2 kΩ |
 | Output short, NMOS 4/0.5 with PMOS 8/0.3 | VCM | 2.36 kΩ | 5 kΩ |
 | Test multiplexer, NMOS 3/0.5 with PMOS 6/0.3 | VCM ± 0.2 V | 3.99 kΩ | 10 kΩ |
@@ -269,30 +291,38 @@ netlist with the main device's well on X.
 
 CPU seconds are ngspice's own analysis time, summed over every deck of the bench at every corner and
 sample of the same run. Time points are the accepted transient steps. The logic and flow benches run no
-ngspice: the logic bench takes a few seconds and the flow about a minute. The whole run takes 83 CPU
-minutes of ngspice on the macro's extraction (257 merged MOS devices), within the 180-minute budget
-that keeps a 2-core CI under 120 minutes. The stability bench fell from 1158 to 181 CPU seconds once
-its hold operating point took a 1 ns maximum step, with every figure unchanged, and the offset bench
-ends each run 10 ns after its last read. The whole `.ci/run` stays within 30 minutes of wall time on
-8 cores (897 s in the run above).
+ngspice: the logic bench takes a few seconds and the flow about a minute. A fault row sums the reruns
+that its planted fault makes on the patched copy. The whole run takes 174.8 CPU minutes of ngspice on
+the macro's extraction (387 merged MOS devices), 148.8 for the rows and 26.0 for the faults, within the
+180-minute budget that keeps a 2-core CI under 120 minutes. The four channels made every time point
+about 1.5 times dearer (257 devices before), and the first whole run with them took 214.8 CPU minutes on
+a machine that other runs shared. The offset, hold, gain, trim, droop, startup and scan benches then took
+steps of at most 5 ns, which halved their time points and moved no printed figure by more than 1 µV
+(doc/design_review.rst, P3). The settle, sfdr and model benches keep 1 ns steps. The whole `.ci/run`
+stays within 30 minutes of wall time on 8 cores (1707 s in the run above).
 
 | Bench | Runs | CPU seconds | Time points |
 |---|---|---|---|
-| droop | 4 | 87 | 19373 |
+| droop | 4 | 110 | 8919 |
 | flow | 1 | no ngspice run | |
-| gain | 4 | 111 | 29008 |
-| hold | 4 | 318 | 62365 |
+| gain | 4 | 188 | 14706 |
+| hold | 4 | 400 | 31344 |
 | logic | 1 | no ngspice run | |
-| model | 1 | 328 | 94327 |
-| noise | 4 | 57 | 16005 |
-| offset | 40 | 2255 | 681987 |
-| settle | 4 | 160 | 50157 |
-| sfdr | 4 | 661 | 202616 |
-| stability | 4 | 181 | 48585 |
-| startup | 4 | 298 | 73806 |
-| testmode | 2 | 358 | 95306 |
-| trim | 4 | 173 | 51111 |
-| all | | 4990 (83.2 minutes) | |
+| model | 1 | 790 | 95251 |
+| noise | 4 | 160 | 16142 |
+| offset | 40 | 2930 | 303172 |
+| scan | 3 | 553 | 59446 |
+| settle | 4 | 343 | 50316 |
+| sfdr | 4 | 1602 | 205259 |
+| stability | 4 | 431 | 49037 |
+| startup | 4 | 476 | 46917 |
+| testmode | 2 | 724 | 94702 |
+| trim | 4 | 218 | 23056 |
+| fault boost_plate_on_vss | 1 | 793 | 94890 |
+| fault channel3_decode_c1b | 3 | 546 | 58910 |
+| fault ctrl_sel_on_falling_edge | 1 | no ngspice run | |
+| fault trim_msb_extra_unit | 4 | 223 | 23013 |
+| all | | 10488 (174.8 minutes) | |
 
 ## Checks not written
 
@@ -307,7 +337,8 @@ LU.b on it.
 ## Open items
 
 Everything that is not met or not built stands in signoff/pending with its reason, and CI prints it.
-Every row of the specification has a bench and is met. The list holds one item: the bias divider's
+Every row of the specification and every row of the four channels has a bench and is met. The list
+holds one item: the bias divider's
 VCMI/VDD reads 0.18 % high at fast_hot against the 0.1 % that the bias layout aims at, which the
 schematic shows too and the gate leakage of the MOS decoupling on VCM and VCMI causes.
 

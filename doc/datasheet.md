@@ -3,9 +3,10 @@
 
 halsh is a fully differential track-and-hold for IHP SG13G2. It sits between the programmable-gain
 stage and the 12-bit SAR ADC of a multichannel biopotential front end, and holds a 1 Vpp differential
-input at 1 MS/s for the ADC's capacitor DAC. It uses sg13_lv devices only, runs from one supply of
-1.08 to 1.32 V and from −20 to 85 °C, and has a test mode through which a production tester reads the
-offset and the gain and sets the offset trim.
+input at 1 MS/s for the ADC's capacitor DAC. Four differential input channels share the hold stage, and
+a channel code on pins chooses the one sampled in each track phase. It uses sg13_lv devices only, runs
+from one supply of 1.08 to 1.32 V and from −20 to 85 °C, and has a test mode through which a production
+tester reads the offset and the gain and sets the offset trim.
 
 Each side samples onto 2.52 pF of cap_cmim by bottom-plate sampling. The summing-node switch opens on an
 advanced phase (PH1A) before the bootstrapped input switch, so the sample instant does not depend on the
@@ -13,20 +14,21 @@ signal. In hold each capacitor is flipped around a folded-cascode OTA with gain-
 switched-capacitor common-mode feedback, so the gain is 1/(1 + 1/(Aβ)) and does not depend on capacitor
 matching. A 5-bit current-steering DAC injects the offset trim into the OTA's folding nodes.
 
-Every figure here comes from the whole `signoff run signoff/halsh.toml` on commit f71dd3e01148, which ended SIGNOFF PASS, and this page was written from that run by tools/datasheet.py.
+Every figure here comes from the whole `signoff run signoff/halsh.toml` on commit ba0a012ee476, which ended SIGNOFF PASS, and this page was written from that run by tools/datasheet.py.
 
 ## Block diagram
 
 ```
- INP,INN ─2k─┐                                               ┌─ OUTP ─ 2 pF (ADC)
- REFP,REFN ──┤ switches   SIGP,SIGN ┌──────┐ SUMP,SUMN ┌─────┴────┐
- VCM ────────┤ bootstrap ───────────┤ caps ├───────────┤ ota+cmfb │  2 pF OUTP–OUTN (in caps)
- SEL1,SEL0 ──┤ test mux  ◄── OUTP,N └──────┘           └─────┬────┘
+ IN0P..IN3N ─2k─┐                                            ┌─ OUTP ─ 2 pF (ADC)
+ REFP,REFN ─────┤ switches  SIGP,SIGN ┌──────┐ SUMP,SUMN ┌─────┴────┐
+ VCM ───────────┤ 4 × boot ───────────┤ caps ├───────────┤ ota+cmfb │  2 pF OUTP–OUTN (in caps)
+ SEL1,SEL0 ─────┤ test mux ◄── OUTP,N └──────┘           └─────┬────┘
+ CH1,CH0 ───────┘
              └──▲──────┘                        FOLDP,FOLDN ▲ └─ OUTN ─ 2 pF (ADC)
  CLK ─► clkgen ─┘ PH1 PH1A PH2 (+ inverses) ──► ota (CMFB)   │
  TRIM4..0 ─────────────────────────────────────────► trimdac ┘
  bias: constant-gm core, start-up, VCM = VDD/2, VCMI = VDD/4 ──► every block
- halsh_ctrl (sg13g2_stdcell): CLK RST_N TEST ─► SEL1,SEL0 BUSY
+ halsh_ctrl (sg13g2_stdcell): CLK RST_N TEST SCAN CHAN1,CHAN0 ─► SEL1,SEL0 CH1,CH0 BUSY
 ```
 
 | Block | Contents |
@@ -34,7 +36,7 @@ Every figure here comes from the whole `signoff run signoff/halsh.toml` on commi
 | halsh_bias | constant-gm core on an rppd resistor with a start-up branch, cascode and trim biases, VCM and VCMI divider |
 | halsh_ota | folded cascode with a PMOS input pair, gain-boosted NMOS cascodes, two-pair switched-capacitor CMFB |
 | halsh_clkgen | non-overlapping PH1, PH1A and PH2 with their inverses from CLK |
-| halsh_switches | bootstrapped input switches, bottom-plate switches, hold switches, output short, test multiplexer |
+| halsh_switches | four pairs of bootstrapped input switches with their channel decode, bottom-plate switches, hold switches, output short, test multiplexer |
 | halsh_caps | 4 × 4 common-centroid cap_cmim sampling array with a dummy ring, 2 pF output capacitor between OUTP and OUTN |
 | halsh_trimdac | 31 PMOS unit sources in binary groups, steered between FOLDP and FOLDN |
 | halsh_ctrl | production test sequencer in standard cells |
@@ -44,22 +46,27 @@ Every figure here comes from the whole `signoff run signoff/halsh.toml` on commi
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| INP, INN | input | differential input, 1 Vpp about VCM, from a 2 kΩ source each |
+| IN0P, IN0N ... IN3P, IN3N | input | four differential inputs, each 1 Vpp about VCM from a 2 kΩ source a side |
 | REFP, REFN | input | test reference, REFP − REFN = 0.4 V about VCM |
 | CLK | input | 1 MHz master clock, 50 % duty, high is track, low is hold |
 | SEL1, SEL0 | input | 00 input, 01 shorted input (both sides to VCM), 10 +reference, 11 −reference |
+| CH1, CH0 | input | channel sampled in the next track phase while SEL = 00, CH1 the MSB |
 | TRIM4..TRIM0 | input | offset trim code, TRIM4 the MSB |
 | OUTP, OUTN | output | held differential output, common mode VCM, for 2 pF a side |
 | VCM | output | VDD/2, decoupled on chip |
 
-The controller halsh_ctrl is a separate standard-cell block. Its SEL outputs drive SEL1 and SEL0.
+The controller halsh_ctrl is a separate standard-cell block. Its SEL and CH outputs drive SEL1, SEL0,
+CH1 and CH0.
 
 | Pin | Direction | Description |
 |---|---|---|
 | CLK | input | the same 1 MHz clock, rising edge active |
 | RST_N | input | asynchronous reset, active low |
 | TEST | input | a rising edge starts the test sequence |
+| SCAN | input | high steps CH through the four channels, one each period |
+| CHAN1, CHAN0 | input | channel given to CH while SCAN is low |
 | SEL1, SEL0 | output | input selection for halsh_top |
+| CH1, CH0 | output | channel code for halsh_top |
 | BUSY | output | high while the sequence runs |
 
 ## Timing
@@ -70,8 +77,9 @@ The controller halsh_ctrl is a separate standard-cell block. Its SEL outputs dri
 | PH1A | track | falls 0.5 to 3 ns before PH1, which is the sample instant |
 | PH2 | hold | rises 0.5 to 3 ns after PH1 falls, falls before PH1 and PH1A rise |
 
-The held value is valid 450 ns after CLK falls, 50 ns before the next track starts. SEL must be stable
-from 100 ns before CLK falls until PH1 has fallen, so the controller changes it on CLK rising only.
+The held value is valid 450 ns after CLK falls, 50 ns before the next track starts. SEL and CH must be
+stable from 100 ns before CLK falls until PH1 has fallen, so the controller changes them on CLK rising
+only.
 
 The output moves by (code − 15.5)·s with the trim code, where s is the trim step, so no code gives
 exactly zero. The test sequence holds TRIM at 16 while it runs.
@@ -91,35 +99,51 @@ that the trim procedure returned. Each mismatch sample gives:
 
 | Figure | tt sample 1 | tt sample 2 |
 |---|---|---|
-| Offset after trim (mV) | 0.1168 | 0.07712 |
-| Offset before trim (mV) | 1.074 | 0.1728 |
-| Gain | 0.999586 | 0.999595 |
-| Trim code | 13 | 16 |
-| Widest group spread (mV) | 0.0038 | 0.00783 |
+| Offset after trim (mV) | 0.1775 | 0.2066 |
+| Offset before trim (mV) | 1.046 | 1.051 |
+| Gain | 0.999711 | 0.999694 |
+| Trim code | 13 | 18 |
+| Widest group spread (mV) | 0.006443 | 0.001145 |
+
+## Four channels
+
+A channel's pair of bootstrapped switches closes only while PH1 is high, SEL = 00 and CH holds its
+number, so every channel sees the same sample instant, the PH1A fall. With SCAN high, synchronised by two
+flip-flops, halsh_ctrl steps CH 0, 1, 2, 3, 0, … on every rising CLK edge, so each channel is sampled at
+250 kS/s. With SCAN low, CH takes CHAN at each rising edge. CHAN has no synchroniser, so change it after
+a rising CLK edge and well before the next falling one. A test sequence takes precedence, because the
+inputs are disconnected while SEL is not 00.
+
+The scan bench drives CH as the scan mode does and runs three passes in one deck at tt, slow_hot and
+fast_hot. Channel 0 is held at 0 V and then at −0.5 V while channels 1 to 3 step between full-scale
+levels, and crosstalk is the largest deviation of channel 0's held values from their mean. scan_error
+compares every held value of channels 1 to 3 with its own input at the sample instant. In the last pass
+CH stays at 0 and each off channel's pin stands 0.6 V from the sampled side, and off_input_current is the
+largest mean current into such a pin over the last 300 ns of a track or a hold.
 
 ## Model
 
 model/halsh_model.sv is a real-number model for Icarus. At each PH1A fall it holds
-G·v_in(t − t_a) + V_os + (code − 15.5)·s + a2·v_in² + a3·v_in³, then slews and settles toward that value
-in hold, and can add seeded kT/C noise of variance 2kT/(β·Cs). It also counts every SEL change between
-100 ns before a CLK fall and the PH1 fall. The model bench takes each parameter from runs of the
+G·v_in(t − t_a) + V_os + (code − 15.5)·s + a2·v_in² + a3·v_in³ of the channel that SEL and CH select,
+then slews and settles toward that value in hold, and can add seeded kT/C noise of variance 2kT/(β·Cs).
+It also counts every SEL or CH change between 100 ns before a CLK fall and the PH1 fall. The model bench takes each parameter from runs of the
 extracted macro at tt and compares the model with the transistors on the sfdr bench's stimulus:
 
 | Parameter or figure | Value | Unit |
 |---|---|---|
-| Gain G | 1.00001 |  |
-| Offset V_os at code 15.5 | 0.04146 | mV |
-| Trim step s | 0.4942 | mV |
-| a2 | 1.36e-05 | 1/V |
-| a3 | -3.511e-05 | 1/V² |
-| Sample instant after the CLK fall | -6.286 | ns |
-| Settling time constant | 19.7 | ns |
-| Slew rate | 5.093 | V/µs |
+| Gain G | 0.9999 |  |
+| Offset V_os at code 15.5 | 0.03471 | mV |
+| Trim step s | 0.4941 | mV |
+| a2 | 1.695e-05 | 1/V |
+| a3 | -3.836e-05 | 1/V² |
+| Sample instant after the CLK fall | -6.42 | ns |
+| Settling time constant | 19.62 | ns |
+| Slew rate | 4.983 | V/µs |
 | Feedback factor β | 0.8265 |  |
 | Sampling capacitance Cs | 2.542 | pF |
 | Sampled noise, sqrt(2kT/(β·Cs)) | 62.81 | µV |
-| Model against transistors, rms over 32 samples | 0.08751 | mV |
-| Transistors' SFDR, 32 samples | 104.6 | dB |
+| Model against transistors, rms over 32 samples | 0.08841 | mV |
+| Transistors' SFDR, 32 samples | 104.1 | dB |
 | Model's SFDR, 4096 samples with noise | 99.65 | dB |
 
 ## Operating conditions
@@ -147,74 +171,77 @@ Each row is the worst value at each corner, over the mismatch samples where the 
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Unit | View | Result |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≤ 5 | 0.9004 |  |  |  | mV | extracted macro | met |
-| function | ≤ 5 | 0.9004 | 1.028 | 1.072 | 0.8898 | mV | extracted macro | met |
-| testmode_tt | ≤ 1 | 0.1168 |  |  |  | mV | extracted macro | met |
+| function_tt | ≤ 5 | 1.676 |  |  |  | mV | extracted macro | met |
+| function | ≤ 5 | 1.676 | 1.704 | 1.744 | 1.769 | mV | extracted macro | met |
+| testmode_tt | ≤ 1 | 0.2066 |  |  |  | mV | extracted macro | met |
 | startup | ≤ 10 | 1.95 | 2.95 | 1.95 | 0.9505 | µs | extracted macro | met |
-| pm_hold | ≥ 55 | 86.86 | 86.5 | 86.54 | 86.69 | ° | extracted macro | met |
-| pm_cm | ≥ 55 | 83.36 | 76.98 | 79.51 | 85.26 | ° | extracted macro | met |
-| settling | ≤ 400 | 153.7 | 229.4 | 189 | 134.5 | ns | extracted macro | met |
-| sfdr | ≥ 66 | 103.9 | 96.69 | 91.49 | 100.5 | dB | extracted macro | met |
-| noise | ≤ 150 | 114.1 | 111.1 | 111.1 | 119 | µV | extracted macro | met |
-| offset_trimmed | ≤ 1 | 0.256 | 0.2087 | 0.3345 | 0.2282 | mV | extracted macro | met |
-| offset_untrimmed | printed | 1.438 | 1.406 | 1.382 | 1.453 | mV | extracted macro | measured (stretch) |
-| trim_step | ≤ 0.8 | 0.4961 | 0.4966 | 0.5281 | 0.5037 | mV | extracted macro | met |
-| gain_error | ≤ 0.25 | 0.001568 | 0.003422 | 0.02194 | 0.004078 | % | extracted macro | met |
-| supply_current | ≤ 550 | 134.9 |  |  |  | uA | extracted macro | met |
-| model_agreement | ≤ 0.4 | 0.08751 |  |  |  | mV | model | met |
+| pm_hold | ≥ 55 | 86.83 | 86.42 | 86.48 | 86.67 | ° | extracted macro | met |
+| pm_cm | ≥ 55 | 83.46 | 77.23 | 79.7 | 85.33 | ° | extracted macro | met |
+| settling | ≤ 400 | 149.1 | 232.4 | 186.4 | 135.3 | ns | extracted macro | met |
+| sfdr | ≥ 66 | 104 | 96.43 | 91.12 | 100.4 | dB | extracted macro | met |
+| noise | ≤ 150 | 114 | 111 | 111 | 118.8 | µV | extracted macro | met |
+| offset_trimmed | ≤ 1 | 0.2669 | 0.2664 | 0.4492 | 0.2385 | mV | extracted macro | met |
+| offset_untrimmed | printed | 1.773 | 1.868 | 1.616 | 1.635 | mV | extracted macro | measured (stretch) |
+| trim_step | ≤ 0.8 | 0.4961 | 0.4965 | 0.528 | 0.5035 | mV | extracted macro | met |
+| gain_error | ≤ 0.25 | 0.009512 | 0.01111 | 0.03001 | 0.01304 | % | extracted macro | met |
+| supply_current | ≤ 550 | 135.4 |  |  |  | uA | extracted macro | met |
+| model_agreement | ≤ 0.4 | 0.08841 |  |  |  | mV | model | met |
 | model_sfdr | ≥ 72 | 99.65 |  |  |  | dB | model | met (stretch) |
-| droop | ≤ 50 | 0.2439 | 1.466 | 1.466 | 1.653 | µV | extracted macro | met (stretch) |
-| pm_boost | ≥ 55 | 59.93 | 61.75 | 61.78 | 56.9 | ° | extracted macro | met |
+| droop | ≤ 50 | 0.4418 | 2.022 | 2.022 | 2.05 | µV | extracted macro | met (stretch) |
+| pm_boost | ≥ 55 | 59.92 | 61.73 | 61.77 | 56.89 | ° | extracted macro | met |
+| crosstalk | ≤ 0.12 | 0.0007429 |  | 0.0007531 | 0.0005826 | mV | extracted macro | met |
+| scan_error | ≤ 5 | 0.6549 |  | 0.7159 | 0.7231 | mV | extracted macro | met |
+| off_input_current | ≤ 10 | 0.05476 |  | 0.06525 | 3.471 | nA | extracted macro | met |
 
 The noise row is an estimate: ngspice has no periodic noise analysis, so the hold-phase noise comes from .noise to 100 MHz at the hold operating point, and the sampled kT/C is added as 2kT/(β·Cs). Stretch rows are printed and gate nothing.
 
 ## Controller
 
-halsh_ctrl is taken through the kit's stock OpenROAD flow with sg13g2_stdcell at the slow and fast Liberty corners with a 5 % derate. It has 46 cells (fillers not counted) on a core of 3890 µm² in a die of 10000 µm². Its logic bench runs the RTL in Icarus around the real-number model.
+halsh_ctrl is taken through the kit's stock OpenROAD flow with sg13g2_stdcell at the slow and fast Liberty corners with a 5 % derate. It has 59 cells (fillers not counted) on a core of 3890 µm² in a die of 10000 µm². Its logic bench runs the RTL in Icarus around the real-number model.
 
 | Row | Limit | Figure | Unit | View | Result |
 |---|---|---|---|---|---|
 | logic_bench | ≤ 0 | 0 |  | RTL and gates in Icarus | met |
 | logic_reset | ≤ 0 | 0 |  | RTL and gates in Icarus | met |
 | flow_violations | ≤ 0 | 0 |  | routed controller | met |
-| flow_setup_slow | ≥ 0 | 6.928 | ns | routed controller | met |
-| flow_hold_slow | ≥ 0 | 0.3005 | ns | routed controller | met |
-| flow_setup_fast | ≥ 0 | 7.549 | ns | routed controller | met |
-| flow_hold_fast | ≥ 0 | 0.1266 | ns | routed controller | met |
+| flow_setup_slow | ≥ 0 | 6.682 | ns | routed controller | met |
+| flow_hold_slow | ≥ 0 | 0.29 | ns | routed controller | met |
+| flow_setup_fast | ≥ 0 | 7.445 | ns | routed controller | met |
+| flow_hold_fast | ≥ 0 | 0.1217 | ns | routed controller | met |
 
 ## Area
 
-Every block is drawn, and the six take 0.0446 mm². The macro halsh_top places them with its routing channel, summing-node routes and supply rings in an outline of 313.1 × 207.4 µm (0.0649 mm²), against a budget of 0.065 mm².
+Every block is drawn, and the six take 0.0518 mm². The macro halsh_top places them with its routing channel, summing-node routes and supply rings in an outline of 320.4 × 239.7 µm (0.0768 mm²), against a budget of 0.08 mm² with four channels.
 
 | Cell | Area | Size | Its own signoff run |
 |---|---|---|---|
 | halsh_bias | 7403 µm² | 215.4 × 34.4 µm | SIGNOFF PASS |
 | halsh_ota | 8245 µm² | 63.8 × 129.2 µm | SIGNOFF PASS |
 | halsh_clkgen | 451 µm² | 46.8 × 9.6 µm | SIGNOFF PASS |
-| halsh_switches | 7794 µm² | 83.3 × 93.6 µm | SIGNOFF PASS |
+| halsh_switches | 15053 µm² | 90.6 × 166.1 µm | SIGNOFF PASS |
 | halsh_caps | 19053 µm² | 150.5 × 126.6 µm | SIGNOFF PASS |
 | halsh_trimdac | 1628 µm² | 38.6 × 42.2 µm | SIGNOFF PASS |
-| halsh_top | 64943 µm² | 313.1 × 207.4 µm | SIGNOFF PASS |
+| halsh_top | 76800 µm² | 320.4 × 239.7 µm | SIGNOFF PASS |
 
 ## Plots
 
-**Held output against input** (bench hold at tt, extracted macro, run on f71dd3e01148)
+**Held output against input** (bench hold at tt, extracted macro, run on ba0a012ee476)
 
 ![Held output against input](plots/held.png)
 
-**Spectrum of the 32-sample transistor record beside the 4096-point model record** (benches sfdr and model at tt, the transistor record from the extracted macro and the model record with its noise on, run on f71dd3e01148)
+**Spectrum of the 32-sample transistor record beside the 4096-point model record** (benches sfdr and model at tt, the transistor record from the extracted macro and the model record with its noise on, run on ba0a012ee476)
 
 ![Spectrum of the 32-sample transistor record beside the 4096-point model record](plots/spectra.png)
 
-**Settling of the hold** (bench settle at slow_cold, the slowest corner, extracted macro, run on f71dd3e01148)
+**Settling of the hold** (bench settle at slow_cold, the slowest corner, extracted macro, run on ba0a012ee476)
 
 ![Settling of the hold](plots/settling.png)
 
-**Offset against trim code** (bench trim at tt, extracted macro, run on f71dd3e01148)
+**Offset against trim code** (bench trim at tt, extracted macro, run on ba0a012ee476)
 
 ![Offset against trim code](plots/trim.png)
 
-**Output noise spectral density in hold** (bench noise at fast_hot and 85 °C, the noisiest corner, extracted macro, run on f71dd3e01148)
+**Output noise spectral density in hold** (bench noise at fast_hot and 85 °C, the noisiest corner, extracted macro, run on ba0a012ee476)
 
 ![Output noise spectral density in hold](plots/noise.png)
 

@@ -26,11 +26,11 @@ Each channel has its own pair of bootstrapped switches (XBkP and XBkN) with thei
 
 | Figure | tt | slow_hot | fast_hot | Limit |
 |---|---|---|---|---|
-| crosstalk_mv, channel 0 against its mean | $SCAN_CROSSTALK |
-| error_mv, channels 1 to 3 against their inputs | $SCAN_ERROR |
-| off_input_na, an off pin 0.6 V from the sampled side | $SCAN_OFF |
+| crosstalk_mv, channel 0 against its mean | 0.00074 | 0.00075 | 0.00058 | 0.12 |
+| error_mv, channels 1 to 3 against their inputs | 0.655 | 0.716 | 0.723 | 5 |
+| off_input_na, an off pin 0.6 V from the sampled side | 0.055 | 0.065 | 3.47 | 10 |
 
-These figures come from the scan bench (benches/scan.sp) on the extracted macro in the whole run that the README names. The same bench on the schematic, before the layout was redrawn, read 3.7e-5, 3.9e-6 and 1.4e-4 mV of crosstalk, 0.36, 0.46 and 0.40 mV of error and 0.054, 0.064 and 3.5 nA at tt, slow_hot and fast_hot. With the bench free of noise, channel 0's held values move by less than a microvolt, so crosstalk_mv shows the simulator's resolution more than a real coupling. The off-pin current is the drain leakage of the off main devices, largest at fast_hot on the plus pins, where the pin stands highest above SIG.
+These figures come from the scan bench (benches/scan.sp) on the extracted macro in the whole run that the README names. The same bench on the schematic with 1 ns steps, before the layout was redrawn, read 3.7e-5, 3.9e-6 and 1.4e-4 mV of crosstalk, 0.36, 0.46 and 0.40 mV of error and 0.054, 0.064 and 3.5 nA at tt, slow_hot and fast_hot. With the bench free of noise, channel 0's held values move by less than a microvolt, so crosstalk_mv shows the simulator's resolution more than a real coupling. The off-pin current is the drain leakage of the off main devices, largest at fast_hot on the plus pins, where the pin stands highest above SIG.
 
 ## Bootstrapped switch
 
@@ -52,8 +52,8 @@ The testbench benches/blocks/switches_ron.sp holds the phases at DC levels and s
 
 | Figure (ohm) | Limit at slow_cold | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Bootstrapped input, INP side, max | 300 | 83 | 99 | 86 |
-| Bootstrapped input, INN side, max | 300 | 85 | 102 | 87 |
+| Bootstrapped input, IN0P side, max | 300 | 83 | 99 | 86 |
+| Bootstrapped input, IN0N side, max | 300 | 85 | 102 | 87 |
 | Bootstrapped spread, max/min - 1 (%) | 30 | 0.8 | 1.2 | 2.4 |
 | Hold, VCM +- 0.25 V, max | 2000 | 266 | 683 | 172 |
 | Output short at VCM | 5000 | 1086 | 2359 | 775 |
@@ -156,7 +156,7 @@ Each device has its gate contacts on top. Gates are strapped up in Metal2 to Met
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 90.6 x 166.2 um, with the port trunks | the macro's layout log |
+| Size | 90.6 x 166.1 um, with the port trunks | the macro's layout log |
 | Area, halsh_switches.area_um2 | 15,053 um2 | `signoff run signoff/halsh_switches.toml` in the CI run that the README names |
 | DRC, kit deck | no violation | same run |
 | LVS | 256 devices and 30 ports match | same run |
