@@ -134,8 +134,6 @@ set subgap [expr {1.0 + 0.3 + $ringoutside + $ringoverlap + $holemargin + $tiere
 set channels {0 1 2 3}
 set isolated [dict create]
 foreach k $channels {
-    set b "b${k}p|b${k}n"
-    set net [lindex [split $b |] 0]
     set nets [dict create]
     foreach part {g p n1 x y} {
         dict set nets $part "b${k}p.$part|b${k}n.$part"
