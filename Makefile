@@ -20,7 +20,8 @@ $(VENV)/bin/python:
 build: $(VENV)/bin/python
 	$(PYTHON) -m compileall -q python benches tests
 
-test: build
+# the layouts first, because a test reads the macro's LEF
+test: build layout
 	$(PYTHON) -m pytest -v tests
 
 sim:

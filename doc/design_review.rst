@@ -7,7 +7,7 @@ the plan added one case on the trim-step measurement, and a reading of the plan 
 the model and the test mode added cases I1 and I5. After the first whole circuit, a review of its
 netlists, benches and waveforms added cases Q1 to Q6. A review of the drawn core added D1 to D3,
 and a review of the plan for the drawn macro, four channels and power-down added P1 to P5. Building
-the four channels added C1 to C4. The table keeps each fault that held, the
+the four channels added C1 to C4, and a review of the drawn macro added M1 and M2. The table keeps each fault that held, the
 fix that the design or its benches carry, and the test or run that covers it. Where the covering
 part is not built yet, the case stands on the pending list (signoff/pending).
 
@@ -316,3 +316,25 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        notes state and the flow's constraints time as an input launched up to 2 ns after CLK
        rises.
      - The logic bench's CH window checks on the RTL and the gates, and the flow's slack rows.
+   * - M2
+     - The macro's LEF pins carried no DIRECTION or USE, so a placer or a timing tool took every pin
+       as an inout of unknown use, and the controller's outputs could not be checked against the
+       macro's inputs.
+     - Degrades integration
+     - Every port label of halsh_top's top cell carries its port class and use, which Magic writes
+       into the LEF: supplies INOUT POWER and GROUND, analog inputs and outputs ANALOG, CLK a CLOCK
+       input, SEL, CH and TRIM SIGNAL inputs.
+     - tests/test_lef.py reads the LEF that ``make layout`` wrote in ``make test`` and fails on a pin
+       without a direction or use; the lef check of ``signoff run signoff/halsh_top.toml``.
+   * - M1
+     - VCM and VCMI were decoupled by MOS gates, whose gate leakage put VCMI 0.18 % high at
+       fast_hot on the bias block's own bench and on the schematic, and which would discharge both
+       taps over a frame with the divider opened in power-down.
+     - Degrades margin, and breaks the charge that power-down must keep
+     - Eight cap_cmim units of 25.45 x 16.3 µm on each tap (about 5 pF) stand over the bias block's
+       devices, top plate on the tap and the Metal5 bottom plate on VSS. The taps now settle later
+       after the supply ramp (VCM within 2 mV 1.11 µs after it at slow_cold, against 0.014 µs), because
+       the capacitors hold their whole charge to VSS. The divider switches of power-down are not
+       built yet.
+     - divider_ratio of ``signoff run signoff/halsh_bias.toml``, at most 0.1 % at the four corners:
+       at most 0.00015 %. The start-up row of the whole circuit on the extracted macro.

@@ -34,10 +34,11 @@ proc shape {w l} {
 
 # List rows from top to bottom
 # A device is its name, type, finger width, length, contact nets and finger gate nets, left to right.
-# Mirror fingers are 10 um (PMOS) and 5 um (NMOS) wide, as in the schematic, and each 20/10
-# decoupling pair is drawn as four 10/10 fingers, which LVS merges. A strip that ends on a
+# Mirror fingers are 10 um (PMOS) and 5 um (NMOS) wide, as in the schematic. A strip that ends on a
 # signal net ends in a dummy tied wholly to that net, because a dummy beside a rail contact would join
-# two nets, and LVS drops a dummy only when drain, gate and source are one net.
+# two nets, and LVS drops a dummy only when drain, gate and source are one net. An entry gap leaves
+# that much of the row empty, which keeps the devices right of it and the pads where the macro
+# expects them.
 set rows [list \
     [list \
         [list XP2A pmos 10 1 {RS RS NC RS RS} {RS VBP VBP RS}] \
@@ -45,8 +46,7 @@ set rows [list \
         [list XP2B pmos 10 1 {RS RS NC RS RS} {RS VBP VBP RS}] \
         [list XPV pmos 10 1 {VY VY VDD VBNC VBNC} {VY VBP VBP VBNC}] \
         [list XPM pmos 10 1 {VD VD VDD VBN VDD NSC VDD QG QG} {VD VD VBP VBP VBP VD VBP QG}] \
-        [list XCI pmos 10 10 {VDD VDD VDD VDD VDD} {VCMI VCMI VCMI VCMI}] \
-        [list XCM nmos 10 10 {VSS VSS VSS VSS VSS} {VCM VCM VCM VCM}] \
+        [list gap 88.08] \
         [list XTS nmos 4 4 {NTO NTO VSS NS VSS NS VSS NS NS} {NTO NS NS NS NS NS NS NS}] \
         [list XMS1 nmos 5 8 {VSS ST} {NC}] \
         [list XMS3 nmos 0.3 4 {VBP VSS} {ST}] \
@@ -81,6 +81,7 @@ set arrays {
         {ring ring} {VDD a} {VDM b} {VCM c} {VCMI d} {ring d} {VCMI c} {VCM b} {VDM a} {ring ring}}}
 }
 set ports {VDD VSS VBP VBPC VBNC VBN VBT VCM VCMI}
+set fixed_pads {VCMI 111.883 VCM 141.843}
 set nrows [llength $rows]
 set nchannels [expr {$nrows + 1}]
 
@@ -93,6 +94,12 @@ for {set k 0} {$k < $nrows} {incr k} {
     set runs($k) {}
     set placed($k) {}
     foreach d [lindex $rows $k] {
+        if {[lindex $d 0] eq "gap"} {
+            if {$kind ne ""} {lappend runs($k) [list $kind $run0 [expr {$x - $gap}]]}
+            set kind ""
+            set x [expr {$x + [lindex $d 1]}]
+            continue
+        }
         lassign $d name type w l cnets gnets
         set nf [llength $gnets]
         if {[llength $cnets] != $nf + 1} {error "$name: contact and gate counts disagree"}
@@ -246,8 +253,15 @@ for {set pass 0} {1} {incr pass} {
     }
 
     # Place each pad above the middle of its net, and a supply pair at each end
+    # VCMI and VCM keep their pads over the empty stretch of the top row, where the macro routes to them.
     set wants [list [list VDD [expr {$pad / 2.0}]] [list VSS [expr {$pad / 2.0 + $pad_space}]]]
-    foreach n [concat [lrange $ports 2 end] RS] {lappend wants [list $n [mean $xsof($n)]]}
+    foreach n [concat [lrange $ports 2 end] RS] {
+        if {[dict exists $fixed_pads $n]} {
+            lappend wants [list $n [dict get $fixed_pads $n]]
+        } else {
+            lappend wants [list $n [mean $xsof($n)]]
+        }
+    }
     lappend wants [list VSS [expr {$right - $pad / 2.0 - $pad_space}]] [list VDD [expr {$right - $pad / 2.0}]]
     set padx {}
     set last [expr {$pad / 2.0 - $pad_space}]
@@ -560,6 +574,113 @@ foreach {n x} $padx {
         select clear
     }
     puts [format "pad %s at (%.3f, %.3f)" $n $x $yc]
+}
+
+# Generate the decoupling capacitor unit
+# Each tap gets eight cap_cmim units in two rows over the devices, below the generator's 30 um
+# limit. The top plate goes to the tap and the Metal5 bottom plate to VSS, because the bottom plate
+# carries the larger parasitic to the substrate.
+set cap_w 25.45
+set cap_l 16.3
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim cap_proto w $cap_w l $cap_l
+select cell cap_proto
+set cap_def [instance list celldef]
+delete
+
+# Walk the columns from the left edge, with a plate pad in a gap for each tap
+# A pad stands 1.4 um from its own capacitors and 2.4 um from the other tap's, which keeps its
+# TopMetal1 1.64 um from the other top plate (TM1.b).
+set steps {VCMI VCMI VCMI VCMI VCMI.pad VCM VCM VCM.pad VCM VCM}
+set x 0.6
+set columns {}
+set plate_pads {}
+foreach step $steps next [lrange $steps 1 end] {
+    lassign [split $step .] net kind
+    if {$kind eq ""} {
+        lappend columns [list $net [expr {$x + $cap_w / 2.0}]]
+        set x [expr {$x + $cap_w + 0.6}]
+        continue
+    }
+    set px [expr {$x - 0.6 + 1.4}]
+    lappend plate_pads [list $net $px]
+    set x [expr {$px + ([lindex [split $next .] 0] eq $net ? 1.4 : 2.4)}]
+}
+set cap_right $x
+if {$cap_right > $right} {error "capacitor plates end at $cap_right, beyond the rows at $right"}
+
+# Place the units in two rows under the top edge
+set upper [expr {$top - 0.6 - $cap_l / 2.0}]
+set lower [expr {$upper - $cap_l - 0.6}]
+set plate_bottom [expr {$lower - $cap_l / 2.0 - 0.6}]
+set made [dict create VCMI 0 VCM 0]
+foreach column $columns {
+    lassign $column net cx
+    foreach cy [list $upper $lower] {
+        dict incr made $net
+        set name [expr {$net eq "VCM" ? "XCM" : "XCI"}][dict get $made $net]
+        box values 0 0 0 0
+        getcell $cap_def child 0 0 parent [g $cx]um [g $cy]um
+        identify $name
+    }
+}
+puts [format "capacitors: %d units of %.2f x %.2f um, plates from %.3f to %.3f" \
+    [llength $columns] $cap_w $cap_l $plate_bottom $cap_right]
+
+# Join each tap's top plates in one TopMetal1 sheet
+foreach net {VCMI VCM} {
+    set xs {}
+    foreach column $columns {
+        if {[lindex $column 0] eq $net} {lappend xs [lindex $column 1]}
+    }
+    set sx0 [expr {[tcl::mathfunc::min {*}$xs] - $cap_w / 2.0 + 0.2}]
+    set sx1 [expr {[tcl::mathfunc::max {*}$xs] + $cap_w / 2.0 - 0.2}]
+    set sheet($net) [list $sx0 $sx1]
+    rect metal6 $sx0 [expr {$lower - $cap_l / 2.0 + 0.2}] $sx1 [expr {$upper + $cap_l / 2.0 - 0.2}]
+}
+
+# Bring each top plate down to its tap's spine at the pad row
+# The pad sits in a hole of the VSS bottom plate, on a Metal5 island with a TopVia1 above and a
+# Via4 below, and a Metal4 strap runs across channel 0 to the spine.
+set plate_y [expr {$top - $pad - 1.0}]
+foreach plate_pad $plate_pads {
+    lassign $plate_pad net px
+    lassign $sheet($net) sx0 sx1
+    rect metal6 [expr {min($sx0, $px - 0.82)}] [expr {$plate_y - 0.82}] [expr {max($sx1, $px + 0.82)}] [expr {$plate_y + 0.82}]
+    via via5 $px $plate_y 0.62
+    via via4 $px $plate_y 0.29
+    set spine [dict get $padx $net]
+    rect metal4 [expr {min($px, $spine) - 0.2}] [expr {$plate_y - 0.2}] [expr {max($px, $spine) + 0.2}] [expr {$plate_y + 0.2}]
+
+    # Check that the strap crosses no other spine
+    foreach s $spines {
+        lassign $s n x
+        if {$n eq $net || $x < min($px, $spine) - 0.8 || $x > max($px, $spine) + 0.8} continue
+        set ys {}
+        foreach k $where($n) {lappend ys $ty($k,$n)}
+        set y1 [expr {$n in $ports || $n eq "RS" ? $top : [tcl::mathfunc::max {*}$ys] + 0.2}]
+        if {$y1 > $plate_y - 0.65} {puts "Error: the $net strap crosses the spine of $n at x = $x"}
+    }
+
+    # Close the bottom plate around the island
+    set x0 [expr {$px - 0.8}]
+    set x1 [expr {$px + 0.8}]
+    foreach column $columns {
+        set edge [expr {[lindex $column 1] - $cap_w / 2.0 - 0.6}]
+        if {$edge > $px && $edge < $px + 3.0} {set x1 $edge}
+    }
+    rect metal5 $x0 $plate_bottom $x1 [expr {$plate_y - 0.81}]
+    rect metal5 $x0 [expr {$plate_y + 0.81}] $x1 $top
+}
+
+# Tie the bottom plate to both VSS spines
+foreach {n x} $padx {
+    if {$n ne "VSS"} continue
+    set ys {}
+    foreach k $where(VSS) {lappend ys $ty($k,VSS)}
+    for {set y [expr {[tcl::mathfunc::min {*}$ys] + 0.5}]} {$y < $top - 1.5} {set y [expr {$y + 4.0}]} {
+        via via4 $x $y 0.29
+    }
 }
 
 # Save the cell and the GDS

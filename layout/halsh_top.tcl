@@ -373,11 +373,28 @@ foreach net {TRIM4 TRIM3 TRIM2 TRIM1 TRIM0} {
     wire metal2 $x 0.15 $x $y 0.3
 }
 
+# Give each port the direction and use that the LEF carries
+# The signal inputs and outputs are analog, the select, channel and trim pins logic levels.
+proc port_kind {name} {
+    switch -glob -- $name {
+        VDD {return {inout power}}
+        VSS {return {inout ground}}
+        CLK {return {input clock}}
+        IN* - REF* {return {input analog}}
+        OUT* - VCM {return {output analog}}
+        SEL* - CH* - TRIM* {return {input signal}}
+    }
+    error "port $name has no direction"
+}
+
 # Label the ports in the schematic's order at the edges
 proc port_label {name index layer x1 y1 x2 y2} {
     box [g $x1] [g $y1] [g $x2] [g $y2]
     label $name c $layer
     port make $index
+    lassign [port_kind $name] direction use
+    port class $direction
+    port use $use
 }
 set index 1
 port_label VDD $index metal5 {*}[lrange $ring_vdd 0 0] [expr {$height - 20.0}] [lindex $ring_vdd 1] [expr {$height - 19.0}]

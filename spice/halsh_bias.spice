@@ -96,10 +96,21 @@ XRD3 VCM VCMI VSS rhigh w=0.5u l=13.5u b=0
 XRD4 VCMI VSS VSS rhigh w=0.5u l=13.5u b=0
 
 * decoupling
-* NMOS on VCM, inverted from 0.54 V up, about 5 pF
-XCM1 VSS VCM VSS VSS sg13_lv_nmos w=20u l=10u ng=1
-XCM2 VSS VCM VSS VSS sg13_lv_nmos w=20u l=10u ng=1
-* PMOS to VDD on VCMI, because an NMOS is not inverted at 0.27 V
-XCI1 VDD VCMI VDD VDD sg13_lv_pmos w=20u l=10u ng=1
-XCI2 VDD VCMI VDD VDD sg13_lv_pmos w=20u l=10u ng=1
+* MIM units, about 5 pF on each tap. The top plate is on the tap and the Metal5 bottom plate, with the larger parasitic to the substrate, on VSS.
+XCM1 VCM VSS cap_cmim w=25.45u l=16.3u
+XCM2 VCM VSS cap_cmim w=25.45u l=16.3u
+XCM3 VCM VSS cap_cmim w=25.45u l=16.3u
+XCM4 VCM VSS cap_cmim w=25.45u l=16.3u
+XCM5 VCM VSS cap_cmim w=25.45u l=16.3u
+XCM6 VCM VSS cap_cmim w=25.45u l=16.3u
+XCM7 VCM VSS cap_cmim w=25.45u l=16.3u
+XCM8 VCM VSS cap_cmim w=25.45u l=16.3u
+XCI1 VCMI VSS cap_cmim w=25.45u l=16.3u
+XCI2 VCMI VSS cap_cmim w=25.45u l=16.3u
+XCI3 VCMI VSS cap_cmim w=25.45u l=16.3u
+XCI4 VCMI VSS cap_cmim w=25.45u l=16.3u
+XCI5 VCMI VSS cap_cmim w=25.45u l=16.3u
+XCI6 VCMI VSS cap_cmim w=25.45u l=16.3u
+XCI7 VCMI VSS cap_cmim w=25.45u l=16.3u
+XCI8 VCMI VSS cap_cmim w=25.45u l=16.3u
 .ends halsh_bias

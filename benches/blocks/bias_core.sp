@@ -35,10 +35,12 @@ echo "vcm_v = $&vcm_v"
 let vcmi_v = v(vcmi)
 echo "vcmi_v = $&vcmi_v"
 
-* print the divider ratios against VDD/2 and VDD/4
+* print the divider ratios against VDD/2 and VDD/4, and the larger error
 let vcm_error_pct = (2*v(vcm)/v(vddb) - 1)*100
 echo "vcm_error_pct = $&vcm_error_pct"
 let vcmi_error_pct = (4*v(vcmi)/v(vddb) - 1)*100
 echo "vcmi_error_pct = $&vcmi_error_pct"
+let divider_error_pct = max(abs(vcm_error_pct), abs(vcmi_error_pct))
+echo "divider_error_pct = $&divider_error_pct"
 .endc
 .end

@@ -35,7 +35,7 @@ curves, written from the last whole sign-off run.
 
 | Block | File | Contents |
 |---|---|---|
-| halsh_bias | spice/halsh_bias.spice | PMOS constant-gm core on rppd with start-up, OTA bias mirrors, trim unit bias VBT, rhigh divider for VCM and VCMI |
+| halsh_bias | spice/halsh_bias.spice | PMOS constant-gm core on rppd with start-up, OTA bias mirrors, trim unit bias VBT, rhigh divider for VCM and VCMI with cap_cmim decoupling |
 | halsh_ota | spice/halsh_ota.spice | folded cascode, PMOS input pair, gain-boosted NMOS cascodes, two-pair switched-capacitor CMFB |
 | halsh_clkgen | spice/halsh_clkgen.spice | cross-coupled NAND non-overlap generator for PH1, PH1A and PH2 |
 | halsh_switches | spice/halsh_switches.spice | a pair of bootstrapped input switches for each of the four channels, bottom-plate switches, hold and short switches, test multiplexer, SEL and CH decode |
@@ -93,12 +93,13 @@ the packages in requirements.txt, GNU make, and `signoff`, the project's sign-of
 every figure against the locked limits. On a fresh machine two commands set up and check everything:
 
 ```
-make test         # create build/venv from requirements.txt, then run the tests of the Python code
+make test         # create build/venv from requirements.txt, draw the layouts, then run the tests
 make signoff      # draw and extract the layouts, then sign off every configuration in signoff/
 ```
 
-Both create build/venv when it is missing and run inside it, and `make signoff` draws the layout cells
-and writes their extracted netlists before it signs off.
+Both create build/venv when it is missing and run inside it. `make test` draws the layout cells first,
+because one test reads the macro's LEF, and `make signoff` draws them and writes their extracted
+netlists before it signs off.
 
 `make sim BENCH=hold CORNER=tt` runs one bench at one corner while you work, and
 `signoff run signoff/halsh_ota.toml` (likewise halsh_switches and halsh_caps) signs off one drawn cell.
@@ -123,7 +124,7 @@ the four corners on its extracted netlist.
 
 | Cell | Area | Matching | Rows of its own configuration | Picture |
 |---|---|---|---|---|
-| halsh_bias | 7403 µm² (215.4 × 34.4 µm) | constant-gm pair and mirrors interdigitated with dummies, rppd serpentines with dummy ends, divider segments symmetric about the array's centre | core current 1.5 to 3.7 µA (bias_core) | [halsh_bias](doc/layout/halsh_bias.png) |
+| halsh_bias | 7403 µm² (215.4 × 34.4 µm) | constant-gm pair and mirrors interdigitated with dummies, rppd serpentines with dummy ends, divider segments symmetric about the array's centre, 16 cap_cmim decoupling units over the devices | core current 1.5 to 3.7 µA, taps within 0.1 % of VDD/2 and VDD/4 (bias_core) | [halsh_bias](doc/layout/halsh_bias.png) |
 | halsh_ota | 8245 µm² (63.8 × 129.2 µm) | input pair ABBAABBA with dummies, sinks and loads interdigitated in pairs, boost amplifiers and CMFB mirrored | DC gain at both swing edges at least 60 dB, hold loop phase margin at least 55° (ota_ac) | [halsh_ota](doc/layout/halsh_ota.png) |
 | halsh_clkgen | 451 µm² (46.8 × 9.6 µm) | one row of gates, PH1A and PH1 from their own drivers, each phase on its own track | PH1A lead and non-overlap gap 0.5 to 3 ns (clkgen_edges) | [halsh_clkgen](doc/layout/halsh_clkgen.png) |
 | halsh_switches | 15053 µm² (90.6 × 166.1 µm) | P and N sides mirrored, four channels stacked with each boost capacitor beside its switch, bootstrap devices in isolated p-wells, summing-node trunks on either side of VSS | every terminal pair of every device at most 1.65 V (switches_stress) | [halsh_switches](doc/layout/halsh_switches.png) |
@@ -143,7 +144,10 @@ from each block's port trunks. SUMP and SUMN run in TopMetal2 over a TopMetal1 V
 switches to the array and from the array to the OTA, and no phase route runs beside or across them.
 The VSS ring is TopMetal1 and the VDD ring Metal5. The ports stand at the edges in the schematic's
 order: VDD, VSS, IN0P to IN3N, REFP, REFN and CLK on the left, SEL1, SEL0, CH1, CH0 and TRIM4 to TRIM0
-below, and OUTP, OUTN and VCM on the right. doc/notes/halsh_top.md gives the floorplan, the routes and the
+below, and OUTP, OUTN and VCM on the right. Each port label carries its port class and use, so the LEF
+gives every pin its DIRECTION and USE: VDD and VSS are INOUT POWER and GROUND, the inputs, references,
+outputs and VCM are ANALOG, CLK is a CLOCK input, and SEL, CH and TRIM are SIGNAL inputs. tests/test_lef.py
+reads the LEF that `make layout` wrote and fails on a pin without them. doc/notes/halsh_top.md gives the floorplan, the routes and the
 failures met while drawing it.
 
 The whole circuit is simulated from the macro's extraction with capacitance only. `make extracted`
@@ -164,6 +168,23 @@ bottom plate X, and MN7 stands in a well on N1, which an inverter drives in trac
 stays within about VDD of every other terminal of its device, which holds every terminal pair in
 halsh_switches to 1.65 V (the SG13G2 Process Specification, section 2.1), and both junctions of the main
 device stay reverse-biased while it is off.
+
+## Placing the macro
+
+symbols/halsh_top.sym is the xschem symbol of halsh_top, with the inputs on the left, the outputs on the
+right, VDD at the top and VSS at the bottom. Its pins follow the port order of the subcircuit in
+spice/halsh_top.spice, and xschem writes an instance as a call of halsh_top and adds no .subckt for it,
+so you include spice/halsh_top.spice and the netlists of the six blocks and halsh_core beside the kit's
+models. Add the symbols folder to XSCHEM_LIBRARY_PATH in your xschemrc, as
+benches/xschem/xschemrc does. symbols/halsh_ctrl.sym is the controller's symbol in the module's port
+order, with CHAN, SEL and CH as two-bit buses. In the layout you place the macro from
+build/layout/halsh_top.gds and its abstract build/layout/halsh_top.lef, both written by `make layout`.
+
+benches/xschem/halsh_top_tb.sch shows the symbol with the sources of the whole-circuit benches
+(benches/include) and the input of the hold bench on channel 0, at VDD = 1.2 V. It includes neither the
+kit's models nor the macro's netlists, so add them before you simulate it. Start xschem in
+benches/xschem, where it reads the local xschemrc, or netlist the testbench in batch as
+tests/test_xschem.py does.
 
 ## Results
 
@@ -337,10 +358,11 @@ LU.b on it.
 ## Open items
 
 Everything that is not met or not built stands in signoff/pending with its reason, and CI prints it.
-Every row of the specification and every row of the four channels has a bench and is met. The list
-holds one item: the bias divider's
-VCMI/VDD reads 0.18 % high at fast_hot against the 0.1 % that the bias layout aims at, which the
-schematic shows too and the gate leakage of the MOS decoupling on VCM and VCMI causes.
+Every row of the specification and every row of the four channels has a bench and is met, and the list
+is empty. VCM and VCMI are decoupled by cap_cmim over the bias block, 5 pF on each tap, in place of MOS
+gates whose gate leakage put VCMI 0.18 % high at fast_hot. bias_core now holds both taps within 0.1 % of
+VDD/2 and VDD/4 at the four corners (row divider_ratio of signoff/halsh_bias.toml). The power-down mode
+and the burst scan are not built yet.
 
 Five planted faults are in, each a patch that signoff applies to a copy. trim_msb_extra_unit gives the
 16-unit trim group a 17th unit in the trim DAC's netlist and layout script, and trim_step must fail on
@@ -365,6 +387,7 @@ runs beyond the four corners, which were made on the blocks before the macro was
 | model | the real-number model halsh_model and its sine testbench |
 | flow | the stock OpenROAD flow's settings and constraints for halsh_ctrl, and its timing script |
 | layout | the Magic scripts of the six drawn blocks and of the macro halsh_top, and paint.tcl with the painting procedures that four of them share |
+| symbols | the xschem symbols of halsh_top and halsh_ctrl (benches/xschem holds the testbench that places halsh_top, with its xschemrc) |
 | benches | whole-circuit testbenches (decks and Python command benches), with shared includes; benches/logic holds the controller's Icarus testbenches and benches/testmode the controller's wrapper for d_cosim |
 | benches/blocks | block testbenches, their configuration (`make blocks CORNER=tt`) and the crossings configuration |
 | python/halsh | measurement code (coherent FFT and SFDR, worst-case picks, trim procedure, kT/C and noise contributors, loop gain, raw-file reader, the model's fits, the test mode's groups) and the finger merge of extracted netlists |

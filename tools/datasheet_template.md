@@ -32,7 +32,7 @@ $run_line
 
 | Block | Contents |
 |---|---|
-| halsh_bias | constant-gm core on an rppd resistor with a start-up branch, cascode and trim biases, VCM and VCMI divider |
+| halsh_bias | constant-gm core on an rppd resistor with a start-up branch, cascode and trim biases, VCM and VCMI divider decoupled by cap_cmim |
 | halsh_ota | folded cascode with a PMOS input pair, gain-boosted NMOS cascodes, two-pair switched-capacitor CMFB |
 | halsh_clkgen | non-overlapping PH1, PH1A and PH2 with their inverses from CLK |
 | halsh_switches | four pairs of bootstrapped input switches with their channel decode, bottom-plate switches, hold switches, output short, test multiplexer |

@@ -29,6 +29,16 @@ No phase route runs beside or across a summing node. The phase tracks lie in the
 | Lower | SEL1, SEL0, CH1, CH0 (Metal4), TRIM4 to TRIM0 (Metal2) |
 | Right | OUTP, OUTN, VCM (Metal3) |
 
+Each port label carries its port class and use (`port class` and `port use` in layout/halsh_top.tcl), which Magic writes into the LEF as the pin's DIRECTION and USE.
+
+| Pins | DIRECTION | USE |
+|---|---|---|
+| VDD, VSS | INOUT | POWER, GROUND |
+| IN0P to IN3N, REFP, REFN | INPUT | ANALOG |
+| CLK | INPUT | CLOCK |
+| SEL1, SEL0, CH1, CH0, TRIM4 to TRIM0 | INPUT | SIGNAL |
+| OUTP, OUTN, VCM | OUTPUT | ANALOG |
+
 PH1, PH1A and PH2 are labelled on their channel tracks in the top cell, so a bench can probe them on the macro's extraction.
 
 ## Results
