@@ -6,6 +6,8 @@ import shlex
 import shutil
 import subprocess
 
+from halsh.netlist import logical_lines, parse
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SYMBOLS = ROOT / "symbols"
 TESTBENCH = ROOT / "benches" / "xschem" / "halsh_top_tb.sch"
@@ -14,23 +16,11 @@ SIDES = {"in": "left", "out": "right", "inout": "top or bottom"}
 
 
 def spice_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return [line.split() for line in lines]
+    return [line.split() for line in logical_lines(text)]
 
 
 def subcircuit_ports(path, name):
-    for tokens in spice_lines(path.read_text()):
-        if tokens[0].lower() == ".subckt" and tokens[1] == name:
-            return [token for token in tokens[2:] if "=" not in token and token.lower() != "params:"]
-    raise AssertionError(f".subckt {name} not found in {path}")
+    return parse(path.read_text())[name].ports
 
 
 def symbol_pins(path):
@@ -70,7 +60,7 @@ def test_halsh_top_symbol_has_the_subcircuit_ports_in_order():
     ports = subcircuit_ports(ROOT / "spice" / "halsh_top.spice", "halsh_top")
     pins = symbol_pins(SYMBOLS / "halsh_top.sym")
     print(f"halsh_top: {len(ports)} ports, {len(pins)} symbol pins")
-    assert [name for name, _, _ in pins] == ports
+    assert [name.lower() for name, _, _ in pins] == ports
 
     # inputs left, outputs right, supplies top and bottom
     for name, direction, x in pins:
@@ -121,7 +111,7 @@ def test_testbench_netlists_halsh_top_in_port_order(tmp_path):
     print("instance", " ".join(calls[0]))
 
     # every net carries its port's name, except VSS on ground
-    expected = ["0" if port == "VSS" else port.lower() for port in ports]
+    expected = ["0" if port == "vss" else port for port in ports]
     assert nets == expected
 
     # A subcircuit symbol without spice_primitive adds an empty .subckt, which would hide the real one.

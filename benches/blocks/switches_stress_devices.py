@@ -4,36 +4,29 @@ import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from halsh.netlist import element_nodes, parse  # noqa: E402
+
 SCHEMATIC = ROOT / "spice" / "halsh_switches.spice"
 OUTPUT = pathlib.Path(__file__).resolve().parent / "switches_stress_devices.spice"
 TOP = "halsh_switches"
 INSTANCE = "xdut"
-MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # words that ngspice takes in one command
 WORDS = 1000
 
 
 def read_subcircuits(path):
     """{name: (ports, [(instance, nodes, model)])} of every subcircuit in the file."""
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    subcircuits, current = {}, None
-    for line in lines:
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            current = subcircuits[words[1]] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0][0] in "xm":
-            terminals = [word for word in words[1:] if "=" not in word]
-            current[1].append((words[0], terminals[:-1], terminals[-1]))
+    subcircuits = {}
+    for name, cell in parse(path.read_text()).items():
+        instances = []
+        for tokens in cell.lines:
+            if tokens[0][0] in "xm":
+                nodes, model = element_nodes(tokens) if tokens[0][0] == "x" else (tokens[1:5], tokens[5])
+                instances.append((tokens[0], nodes, model))
+        subcircuits[name] = (cell.ports, instances)
     return subcircuits
 
 
