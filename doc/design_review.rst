@@ -225,7 +225,7 @@ part is not built yet, the case stands on the pending list (signoff/pending).
      - switches_stress prints hold_input_na at every corner, and the switches' notes give the
        figures before and after. The scan bench shows the junctions of the off channels on the
        extracted macro in the whole CI run that the README names: off_input_current 0.055, 0.065 and 3.47 nA and
-       crosstalk 0.00074, 0.00075 and 0.00058 mV at tt, slow_hot and fast_hot (limits 10 nA and 0.12 mV).
+       crosstalk 0.00063, 0.00063 and 0.00042 mV at tt, slow_hot and fast_hot (limits 10 nA and 0.12 mV).
    * - P2
      - Under a layout fault a bench reaches only the nets labelled in the macro's top cell. The trim
        bench saves v(xdut.ph1a), and the model bench saves PH1A, PH1 and PH2, so a planted fault that
@@ -255,8 +255,8 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        0.496079 against 0.49609 mV, scan error 0.6559 against 0.6549 mV, the offset bench's figures
        within 0.2 µV and the same codes). The scan bench runs its three passes in one deck with one
        power-up, at tt, slow_hot and fast_hot only. The settle, sfdr and model benches keep 1 ns steps.
-     - The README's CPU table from each whole run: 174.8 CPU minutes with four channels. The
-       power-down bench is not built yet.
+     - The README's CPU table from each whole run: 171.9 CPU minutes with four channels, the
+       planted faults' reruns included. The power-down bench is not built yet.
    * - P4
      - The three drawn cells in a row already spanned 322.8 x 127.2 µm, so the 0.06 mm² target
        was out of reach.

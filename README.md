@@ -189,7 +189,7 @@ tests/test_xschem.py does.
 ## Results
 
 The figures below come from the whole `signoff run signoff/halsh.toml` of one `.ci/run` on a fresh
-clone at commit ba0a012, with an empty HOME, on this machine with 8 cores. That CI run took 1707 s of
+clone at commit ab7a65d, with an empty HOME, on this machine with 8 cores. That CI run took 1665 s of
 wall time, with the seven drawn cells' own sign-off runs beside the whole circuit, and every
 configuration ended SIGNOFF PASS: every row met, and all four planted faults of the whole circuit
 caught on the rebuilt macro. The
@@ -213,27 +213,27 @@ parameters the model bench takes from runs of the extracted macro at tt.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Unit | View | Result |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≤ 5 | 1.676 |  |  |  | mV | extracted macro | met |
-| function | ≤ 5 | 1.676 | 1.704 | 1.744 | 1.769 | mV | extracted macro | met |
-| testmode_tt | ≤ 1 | 0.2066 |  |  |  | mV | extracted macro | met |
-| startup | ≤ 10 | 1.95 | 2.95 | 1.95 | 0.9505 | µs | extracted macro | met |
-| pm_hold | ≥ 55 | 86.83 | 86.42 | 86.48 | 86.67 | ° | extracted macro | met |
-| pm_cm | ≥ 55 | 83.46 | 77.23 | 79.7 | 85.33 | ° | extracted macro | met |
-| settling | ≤ 400 | 149.1 | 232.4 | 186.4 | 135.3 | ns | extracted macro | met |
-| sfdr | ≥ 66 | 104 | 96.43 | 91.12 | 100.4 | dB | extracted macro | met |
-| noise | ≤ 150 | 114 | 111 | 111 | 118.8 | µV | extracted macro | met |
-| offset_trimmed | ≤ 1 | 0.2669 | 0.2664 | 0.4492 | 0.2385 | mV | extracted macro | met |
-| offset_untrimmed | printed | 1.773 | 1.868 | 1.616 | 1.635 | mV | extracted macro | measured (stretch) |
-| trim_step | ≤ 0.8 | 0.4961 | 0.4965 | 0.528 | 0.5035 | mV | extracted macro | met |
-| gain_error | ≤ 0.25 | 0.009512 | 0.01111 | 0.03001 | 0.01304 | % | extracted macro | met |
+| function_tt | ≤ 5 | 1.67 |  |  |  | mV | extracted macro | met |
+| function | ≤ 5 | 1.67 | 1.704 | 1.742 | 1.768 | mV | extracted macro | met |
+| testmode_tt | ≤ 1 | 0.09248 |  |  |  | mV | extracted macro | met |
+| startup | ≤ 10 | 1.95 | 1.95 | 1.95 | 0.9505 | µs | extracted macro | met |
+| pm_hold | ≥ 55 | 86.82 | 86.48 | 86.48 | 86.67 | ° | extracted macro | met |
+| pm_cm | ≥ 55 | 83.47 | 77.6 | 79.71 | 85.35 | ° | extracted macro | met |
+| settling | ≤ 400 | 149 | 233.7 | 186.4 | 135.3 | ns | extracted macro | met |
+| sfdr | ≥ 66 | 104.2 | 99.92 | 92.41 | 100.3 | dB | extracted macro | met |
+| noise | ≤ 150 | 114 | 110.9 | 110.9 | 118.8 | µV | extracted macro | met |
+| offset_trimmed | ≤ 1 | 0.2037 | 0.2921 | 0.3103 | 0.2886 | mV | extracted macro | met |
+| offset_untrimmed | printed | 1.301 | 1.37 | 1.4 | 1.519 | mV | extracted macro | measured (stretch) |
+| trim_step | ≤ 0.8 | 0.4954 | 0.4939 | 0.5296 | 0.5035 | mV | extracted macro | met |
+| gain_error | ≤ 0.25 | 0.008679 | 0.008725 | 0.02833 | 0.01273 | % | extracted macro | met |
 | supply_current | ≤ 550 | 135.4 |  |  |  | uA | extracted macro | met |
-| model_agreement | ≤ 0.4 | 0.08841 |  |  |  | mV | model | met |
+| model_agreement | ≤ 0.4 | 0.08729 |  |  |  | mV | model | met |
 | model_sfdr | ≥ 72 | 99.65 |  |  |  | dB | model | met (stretch) |
-| droop | ≤ 50 | 0.4418 | 2.022 | 2.022 | 2.05 | µV | extracted macro | met (stretch) |
-| pm_boost | ≥ 55 | 59.92 | 61.73 | 61.77 | 56.89 | ° | extracted macro | met |
-| crosstalk | ≤ 0.12 | 0.0007429 |  | 0.0007531 | 0.0005826 | mV | extracted macro | met |
-| scan_error | ≤ 5 | 0.6549 |  | 0.7159 | 0.7231 | mV | extracted macro | met |
-| off_input_current | ≤ 10 | 0.05476 |  | 0.06525 | 3.471 | nA | extracted macro | met |
+| droop | ≤ 50 | 0.3752 | 0.07356 | 0.07356 | 2.178 | µV | extracted macro | met (stretch) |
+| pm_boost | ≥ 55 | 59.93 | 61.75 | 61.79 | 56.89 | ° | extracted macro | met |
+| crosstalk | ≤ 0.12 | 0.0006292 |  | 0.0006278 | 0.0004228 | mV | extracted macro | met |
+| scan_error | ≤ 5 | 0.6551 |  | 0.718 | 0.722 | mV | extracted macro | met |
+| off_input_current | ≤ 10 | 0.05473 |  | 0.06509 | 3.471 | nA | extracted macro | met |
 
 The controller's rows come from the logic bench, which runs the RTL and the gates that it synthesises
 in Icarus around the model, and from the flow bench, which takes halsh_ctrl through the kit's stock
@@ -253,13 +253,13 @@ OpenROAD flow and times the routed design at the slow and fast Liberty corners w
 The testmode bench runs the production sequence on the whole transistor circuit at tt with the
 controller's RTL acting during the run through d_cosim, passes the 24 held readings to the trim
 procedure and holds shorted samples with the code that it returns. Over its two mismatch samples it set
-codes 13 and 18, read a gain of 0.99971 and 0.99969, and left 0.18 and 0.21 mV of offset. The widest
-spread of a group's 8 readings is 0.0064 mV, so SEL settles well before each sample instant
-(doc/notes/testmode.md). The model bench reads 0.088 mV rms between the model and the transistors over the 32-sample record,
+codes 13 and 15, read a gain of 0.99971 and 0.99970, and left 0.086 and 0.092 mV of offset. The widest
+spread of a group's 8 readings is 0.0035 mV, so SEL settles well before each sample instant
+(doc/notes/testmode.md). The model bench reads 0.087 mV rms between the model and the transistors over the 32-sample record,
 almost all of it the input RC's amplitude loss at 469 kHz, which the model's pure delay does not
 represent (doc/notes/model.md).
 
-The function rows rose from 0.90 mV at tt with one channel to 1.68 mV with four. The bench compares each
+The function rows rose from 0.90 mV at tt with one channel to 1.67 mV with four. The bench compares each
 held value with the input at the pins at the PH1A fall, and the falling PH1A now kicks the pins by about
 1 mV differential at that instant, while the held value still matches the input a nanosecond before the
 edge (doc/design_review.rst, C1).
@@ -313,37 +313,37 @@ netlist with the main device's well on X. The four-channel schematic gives the s
 CPU seconds are ngspice's own analysis time, summed over every deck of the bench at every corner and
 sample of the same run. Time points are the accepted transient steps. The logic and flow benches run no
 ngspice: the logic bench takes a few seconds and the flow about a minute. A fault row sums the reruns
-that its planted fault makes on the patched copy. The whole run takes 174.8 CPU minutes of ngspice on
-the macro's extraction (387 merged MOS devices), 148.8 for the rows and 26.0 for the faults, within the
+that its planted fault makes on the patched copy. The whole run takes 171.9 CPU minutes of ngspice on
+the macro's extraction (387 merged MOS devices), 148.2 for the rows and 23.7 for the faults, within the
 180-minute budget that keeps a 2-core CI under 120 minutes. The four channels made every time point
 about 1.5 times dearer (257 devices before), and the first whole run with them took 214.8 CPU minutes on
 a machine that other runs shared. The offset, hold, gain, trim, droop, startup and scan benches then took
 steps of at most 5 ns, which halved their time points and moved no printed figure by more than 1 µV
 (doc/design_review.rst, P3). The settle, sfdr and model benches keep 1 ns steps. The whole `.ci/run`
-stays within 30 minutes of wall time on 8 cores (1707 s in the run above).
+stays within 30 minutes of wall time on 8 cores (1665 s in the run above).
 
 | Bench | Runs | CPU seconds | Time points |
 |---|---|---|---|
-| droop | 4 | 110 | 8919 |
+| droop | 4 | 107 | 8900 |
 | flow | 1 | no ngspice run | |
-| gain | 4 | 188 | 14706 |
-| hold | 4 | 400 | 31344 |
+| gain | 4 | 206 | 14644 |
+| hold | 4 | 435 | 31438 |
 | logic | 1 | no ngspice run | |
-| model | 1 | 790 | 95251 |
-| noise | 4 | 160 | 16142 |
-| offset | 40 | 2930 | 303172 |
-| scan | 3 | 553 | 59446 |
-| settle | 4 | 343 | 50316 |
-| sfdr | 4 | 1602 | 205259 |
-| stability | 4 | 431 | 49037 |
-| startup | 4 | 476 | 46917 |
-| testmode | 2 | 724 | 94702 |
-| trim | 4 | 218 | 23056 |
-| fault boost_plate_on_vss | 1 | 793 | 94890 |
-| fault channel3_decode_c1b | 3 | 546 | 58910 |
+| model | 1 | 816 | 95315 |
+| noise | 4 | 140 | 16174 |
+| offset | 40 | 2824 | 304598 |
+| scan | 3 | 590 | 59408 |
+| settle | 4 | 360 | 50405 |
+| sfdr | 4 | 1562 | 205352 |
+| stability | 4 | 432 | 49214 |
+| startup | 4 | 450 | 47035 |
+| testmode | 2 | 729 | 94545 |
+| trim | 4 | 238 | 23075 |
+| fault boost_plate_on_vss | 1 | 690 | 94872 |
+| fault channel3_decode_c1b | 3 | 521 | 58972 |
 | fault ctrl_sel_on_falling_edge | 1 | no ngspice run | |
-| fault trim_msb_extra_unit | 4 | 223 | 23013 |
-| all | | 10488 (174.8 minutes) | |
+| fault trim_msb_extra_unit | 4 | 210 | 23084 |
+| all | | 10312 (171.9 minutes) | |
 
 ## Checks not written
 

@@ -14,7 +14,7 @@ signal. In hold each capacitor is flipped around a folded-cascode OTA with gain-
 switched-capacitor common-mode feedback, so the gain is 1/(1 + 1/(Aβ)) and does not depend on capacitor
 matching. A 5-bit current-steering DAC injects the offset trim into the OTA's folding nodes.
 
-Every figure here comes from the whole `signoff run signoff/halsh.toml` on commit ba0a012ee476, which ended SIGNOFF PASS, and this page was written from that run by tools/datasheet.py.
+Every figure here comes from the whole `signoff run signoff/halsh.toml` on commit ab7a65d0466d, which ended SIGNOFF PASS, and this page was written from that run by tools/datasheet.py.
 
 ## Block diagram
 
@@ -33,7 +33,7 @@ Every figure here comes from the whole `signoff run signoff/halsh.toml` on commi
 
 | Block | Contents |
 |---|---|
-| halsh_bias | constant-gm core on an rppd resistor with a start-up branch, cascode and trim biases, VCM and VCMI divider |
+| halsh_bias | constant-gm core on an rppd resistor with a start-up branch, cascode and trim biases, VCM and VCMI divider decoupled by cap_cmim |
 | halsh_ota | folded cascode with a PMOS input pair, gain-boosted NMOS cascodes, two-pair switched-capacitor CMFB |
 | halsh_clkgen | non-overlapping PH1, PH1A and PH2 with their inverses from CLK |
 | halsh_switches | four pairs of bootstrapped input switches with their channel decode, bottom-plate switches, hold switches, output short, test multiplexer |
@@ -99,11 +99,11 @@ that the trim procedure returned. Each mismatch sample gives:
 
 | Figure | tt sample 1 | tt sample 2 |
 |---|---|---|
-| Offset after trim (mV) | 0.1775 | 0.2066 |
-| Offset before trim (mV) | 1.046 | 1.051 |
-| Gain | 0.999711 | 0.999694 |
-| Trim code | 13 | 18 |
-| Widest group spread (mV) | 0.006443 | 0.001145 |
+| Offset after trim (mV) | 0.08647 | 0.09248 |
+| Offset before trim (mV) | 1.301 | 0.1476 |
+| Gain | 0.999714 | 0.999701 |
+| Trim code | 13 | 15 |
+| Widest group spread (mV) | 0.003544 | 0.001198 |
 
 ## Four channels
 
@@ -131,18 +131,18 @@ extracted macro at tt and compares the model with the transistors on the sfdr be
 
 | Parameter or figure | Value | Unit |
 |---|---|---|
-| Gain G | 0.9999 |  |
-| Offset V_os at code 15.5 | 0.03471 | mV |
+| Gain G | 0.999901 |  |
+| Offset V_os at code 15.5 | 0.03466 | mV |
 | Trim step s | 0.4941 | mV |
-| a2 | 1.695e-05 | 1/V |
-| a3 | -3.836e-05 | 1/V² |
-| Sample instant after the CLK fall | -6.42 | ns |
-| Settling time constant | 19.62 | ns |
+| a2 | 1.709e-05 | 1/V |
+| a3 | -4.112e-05 | 1/V² |
+| Sample instant after the CLK fall | -6.418 | ns |
+| Settling time constant | 19.61 | ns |
 | Slew rate | 4.983 | V/µs |
-| Feedback factor β | 0.8265 |  |
+| Feedback factor β | 0.8262 |  |
 | Sampling capacitance Cs | 2.542 | pF |
-| Sampled noise, sqrt(2kT/(β·Cs)) | 62.81 | µV |
-| Model against transistors, rms over 32 samples | 0.08841 | mV |
+| Sampled noise, sqrt(2kT/(β·Cs)) | 62.82 | µV |
+| Model against transistors, rms over 32 samples | 0.08729 | mV |
 | Transistors' SFDR, 32 samples | 104.1 | dB |
 | Model's SFDR, 4096 samples with noise | 99.65 | dB |
 
@@ -171,27 +171,27 @@ Each row is the worst value at each corner, over the mismatch samples where the 
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Unit | View | Result |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≤ 5 | 1.676 |  |  |  | mV | extracted macro | met |
-| function | ≤ 5 | 1.676 | 1.704 | 1.744 | 1.769 | mV | extracted macro | met |
-| testmode_tt | ≤ 1 | 0.2066 |  |  |  | mV | extracted macro | met |
-| startup | ≤ 10 | 1.95 | 2.95 | 1.95 | 0.9505 | µs | extracted macro | met |
-| pm_hold | ≥ 55 | 86.83 | 86.42 | 86.48 | 86.67 | ° | extracted macro | met |
-| pm_cm | ≥ 55 | 83.46 | 77.23 | 79.7 | 85.33 | ° | extracted macro | met |
-| settling | ≤ 400 | 149.1 | 232.4 | 186.4 | 135.3 | ns | extracted macro | met |
-| sfdr | ≥ 66 | 104 | 96.43 | 91.12 | 100.4 | dB | extracted macro | met |
-| noise | ≤ 150 | 114 | 111 | 111 | 118.8 | µV | extracted macro | met |
-| offset_trimmed | ≤ 1 | 0.2669 | 0.2664 | 0.4492 | 0.2385 | mV | extracted macro | met |
-| offset_untrimmed | printed | 1.773 | 1.868 | 1.616 | 1.635 | mV | extracted macro | measured (stretch) |
-| trim_step | ≤ 0.8 | 0.4961 | 0.4965 | 0.528 | 0.5035 | mV | extracted macro | met |
-| gain_error | ≤ 0.25 | 0.009512 | 0.01111 | 0.03001 | 0.01304 | % | extracted macro | met |
+| function_tt | ≤ 5 | 1.67 |  |  |  | mV | extracted macro | met |
+| function | ≤ 5 | 1.67 | 1.704 | 1.742 | 1.768 | mV | extracted macro | met |
+| testmode_tt | ≤ 1 | 0.09248 |  |  |  | mV | extracted macro | met |
+| startup | ≤ 10 | 1.95 | 1.95 | 1.95 | 0.9505 | µs | extracted macro | met |
+| pm_hold | ≥ 55 | 86.82 | 86.48 | 86.48 | 86.67 | ° | extracted macro | met |
+| pm_cm | ≥ 55 | 83.47 | 77.6 | 79.71 | 85.35 | ° | extracted macro | met |
+| settling | ≤ 400 | 149 | 233.7 | 186.4 | 135.3 | ns | extracted macro | met |
+| sfdr | ≥ 66 | 104.2 | 99.92 | 92.41 | 100.3 | dB | extracted macro | met |
+| noise | ≤ 150 | 114 | 110.9 | 110.9 | 118.8 | µV | extracted macro | met |
+| offset_trimmed | ≤ 1 | 0.2037 | 0.2921 | 0.3103 | 0.2886 | mV | extracted macro | met |
+| offset_untrimmed | printed | 1.301 | 1.37 | 1.4 | 1.519 | mV | extracted macro | measured (stretch) |
+| trim_step | ≤ 0.8 | 0.4954 | 0.4939 | 0.5296 | 0.5035 | mV | extracted macro | met |
+| gain_error | ≤ 0.25 | 0.008679 | 0.008725 | 0.02833 | 0.01273 | % | extracted macro | met |
 | supply_current | ≤ 550 | 135.4 |  |  |  | uA | extracted macro | met |
-| model_agreement | ≤ 0.4 | 0.08841 |  |  |  | mV | model | met |
+| model_agreement | ≤ 0.4 | 0.08729 |  |  |  | mV | model | met |
 | model_sfdr | ≥ 72 | 99.65 |  |  |  | dB | model | met (stretch) |
-| droop | ≤ 50 | 0.4418 | 2.022 | 2.022 | 2.05 | µV | extracted macro | met (stretch) |
-| pm_boost | ≥ 55 | 59.92 | 61.73 | 61.77 | 56.89 | ° | extracted macro | met |
-| crosstalk | ≤ 0.12 | 0.0007429 |  | 0.0007531 | 0.0005826 | mV | extracted macro | met |
-| scan_error | ≤ 5 | 0.6549 |  | 0.7159 | 0.7231 | mV | extracted macro | met |
-| off_input_current | ≤ 10 | 0.05476 |  | 0.06525 | 3.471 | nA | extracted macro | met |
+| droop | ≤ 50 | 0.3752 | 0.07356 | 0.07356 | 2.178 | µV | extracted macro | met (stretch) |
+| pm_boost | ≥ 55 | 59.93 | 61.75 | 61.79 | 56.89 | ° | extracted macro | met |
+| crosstalk | ≤ 0.12 | 0.0006292 |  | 0.0006278 | 0.0004228 | mV | extracted macro | met |
+| scan_error | ≤ 5 | 0.6551 |  | 0.718 | 0.722 | mV | extracted macro | met |
+| off_input_current | ≤ 10 | 0.05473 |  | 0.06509 | 3.471 | nA | extracted macro | met |
 
 The noise row is an estimate: ngspice has no periodic noise analysis, so the hold-phase noise comes from .noise to 100 MHz at the hold operating point, and the sampled kT/C is added as 2kT/(β·Cs). Stretch rows are printed and gate nothing.
 
@@ -225,23 +225,23 @@ Every block is drawn, and the six take 0.0518 mm². The macro halsh_top places t
 
 ## Plots
 
-**Held output against input** (bench hold at tt, extracted macro, run on ba0a012ee476)
+**Held output against input** (bench hold at tt, extracted macro, run on ab7a65d0466d)
 
 ![Held output against input](plots/held.png)
 
-**Spectrum of the 32-sample transistor record beside the 4096-point model record** (benches sfdr and model at tt, the transistor record from the extracted macro and the model record with its noise on, run on ba0a012ee476)
+**Spectrum of the 32-sample transistor record beside the 4096-point model record** (benches sfdr and model at tt, the transistor record from the extracted macro and the model record with its noise on, run on ab7a65d0466d)
 
 ![Spectrum of the 32-sample transistor record beside the 4096-point model record](plots/spectra.png)
 
-**Settling of the hold** (bench settle at slow_cold, the slowest corner, extracted macro, run on ba0a012ee476)
+**Settling of the hold** (bench settle at slow_cold, the slowest corner, extracted macro, run on ab7a65d0466d)
 
 ![Settling of the hold](plots/settling.png)
 
-**Offset against trim code** (bench trim at tt, extracted macro, run on ba0a012ee476)
+**Offset against trim code** (bench trim at tt, extracted macro, run on ab7a65d0466d)
 
 ![Offset against trim code](plots/trim.png)
 
-**Output noise spectral density in hold** (bench noise at fast_hot and 85 °C, the noisiest corner, extracted macro, run on ba0a012ee476)
+**Output noise spectral density in hold** (bench noise at fast_hot and 85 °C, the noisiest corner, extracted macro, run on ab7a65d0466d)
 
 ![Output noise spectral density in hold](plots/noise.png)
 

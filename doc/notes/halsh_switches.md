@@ -26,8 +26,8 @@ Each channel has its own pair of bootstrapped switches (XBkP and XBkN) with thei
 
 | Figure | tt | slow_hot | fast_hot | Limit |
 |---|---|---|---|---|
-| crosstalk_mv, channel 0 against its mean | 0.00074 | 0.00075 | 0.00058 | 0.12 |
-| error_mv, channels 1 to 3 against their inputs | 0.655 | 0.716 | 0.723 | 5 |
+| crosstalk_mv, channel 0 against its mean | 0.00063 | 0.00063 | 0.00042 | 0.12 |
+| error_mv, channels 1 to 3 against their inputs | 0.655 | 0.718 | 0.722 | 5 |
 | off_input_na, an off pin 0.6 V from the sampled side | 0.055 | 0.065 | 3.47 | 10 |
 
 These figures come from the scan bench (benches/scan.sp) on the extracted macro in the whole run that the README names. The same bench on the schematic with 1 ns steps, before the layout was redrawn, read 3.7e-5, 3.9e-6 and 1.4e-4 mV of crosstalk, 0.36, 0.46 and 0.40 mV of error and 0.054, 0.064 and 3.5 nA at tt, slow_hot and fast_hot. With the bench free of noise, channel 0's held values move by less than a microvolt, so crosstalk_mv shows the simulator's resolution more than a real coupling. The off-pin current is the drain leakage of the off main devices, largest at fast_hot on the plus pins, where the pin stands highest above SIG.
