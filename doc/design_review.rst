@@ -284,7 +284,9 @@ part is not built yet, the case stands on the pending list (signoff/pending).
        summing node, the capacitor and the closed switch, in the third period at tt by 0.26 mV
        differential with one channel and by 1.05 mV with four. SIG follows the pins within 0.03 mV up to 1 ns before the edge, and
        the charge on the capacitors at the read matches the one-channel macro within 0.07 mV, so the
-       sample itself did not move.
+       sample itself did not move. These figures come from a copy of the hold deck, cut to 3.6 µs and
+       saving the summing nodes, SIG and the boosted gates, run by hand with ``signoff sim`` on the
+       extractions of both macros.
      - Degrades margin (function, as measured)
      - None. The row's definition stays, and the kick is left in the figure.
      - function and function_tt on the extracted macro; the switches' notes.
