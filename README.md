@@ -60,7 +60,7 @@ Every block is drawn, and halsh_top is one drawn macro with its own routes, ring
 | CH1, CH0 | input | channel sampled in the next track phase while SEL = 00, CH1 the MSB |
 | TRIM4..TRIM0 | input | offset trim code, TRIM4 the MSB. The output moves by (code - 15.5)·s |
 | OUTP, OUTN | output | held differential output, common mode VCM, for 2 pF a side |
-| VCM | output | VDD/2, decoupled on chip |
+| VCM | output | VDD/2 from the bias divider, a 44 kΩ source with 5 pF on chip. Drive only gates from it, because each µA drawn moves it by 44 mV. |
 
 The held value is valid 450 ns after CLK falls. SEL and CH must be stable from 100 ns before CLK falls
 until PH1 has fallen, so change them on the rising CLK edge. A channel's switches close only while PH1 is

@@ -53,7 +53,7 @@ Every figure here comes from the whole `signoff run signoff/halsh.toml` on commi
 | CH1, CH0 | input | channel sampled in the next track phase while SEL = 00, CH1 the MSB |
 | TRIM4..TRIM0 | input | offset trim code, TRIM4 the MSB |
 | OUTP, OUTN | output | held differential output, common mode VCM, for 2 pF a side |
-| VCM | output | VDD/2, decoupled on chip |
+| VCM | output | VDD/2 from the bias divider, a 44 kΩ source with 5 pF on chip. Drive only gates from it, because each µA drawn moves it by 44 mV. |
 
 The controller halsh_ctrl is a separate standard-cell block. Its SEL and CH outputs drive SEL1, SEL0,
 CH1 and CH0.
